@@ -1,0 +1,63 @@
+Dewbeam powerdown bench
+.include cells/dewbeam.sp
+.include sg13g2_stdcell.spice
+
+* supplies
+vcc vcc 0 dc {vdd}
+vddl vddl 0 dc {vddl}
+
+* bench reference, drawn only while enabled
+bref iref 0 i = 50u*tanh(v(iref)/0.05)*(v(ena_s) > 0.5*{vddl} ? 1 : 0)
+
+* logic drivers, enabled on code 256 and then powered down at 20 ns
+vena ena_s 0 pwl(0 {vddl} 20n {vddl} 20.2n 0)
+vstr str_s 0 dc 0
+vcode code_s 0 dc {vddl}
+xben en_a ena_s vddl 0 sg13g2_buf_1
+xbst strobe str_s vddl 0 sg13g2_buf_1
+xb0 code0 0 vddl 0 sg13g2_buf_1
+xb1 code1 0 vddl 0 sg13g2_buf_1
+xb2 code2 0 vddl 0 sg13g2_buf_1
+xb3 code3 0 vddl 0 sg13g2_buf_1
+xb4 code4 0 vddl 0 sg13g2_buf_1
+xb5 code5 0 vddl 0 sg13g2_buf_1
+xb6 code6 0 vddl 0 sg13g2_buf_1
+xb7 code7 0 vddl 0 sg13g2_buf_1
+xb8 code8 code_s vddl 0 sg13g2_buf_1
+xlcmp cmp_l cmp vddl 0 sg13g2_buf_1
+xlack ack_l en_ack vddl 0 sg13g2_buf_1
+
+* ports, terminated
+rin rfin 0 50
+rout rfout 0 50
+
+x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 code8 cmp en_ack vcc vddl 0 dewbeam
+
+.control
+set num_threads=1
+save vcc#branch vddl#branch x1.b1 x1.xcore.b2 x1.xcore.mid x1.e1 x1.c2 x1.vbm x1.xcore.ema x1.vcc_core
+tran 100p 300n 0 200p
+meas tran b1_pd max v(x1.b1) from=100n to=300n
+meas tran b2_pd max v(x1.xcore.b2) from=100n to=300n
+meas tran vce1_pd max v(x1.xcore.mid,x1.e1) from=100n to=300n
+meas tran vce2_pd max v(x1.c2,x1.xcore.mid) from=100n to=300n
+meas tran vcem_pd max v(x1.vbm,x1.xcore.ema) from=100n to=300n
+meas tran ivcc_pd avg vcc#branch from=280n to=300n
+meas tran ivddl_pd avg vddl#branch from=280n to=300n
+let base_max = b1_pd
+if b2_pd > base_max
+  let base_max = b2_pd
+end
+let vce_max = vce1_pd
+if vce2_pd > vce_max
+  let vce_max = vce2_pd
+end
+if vcem_pd > vce_max
+  let vce_max = vcem_pd
+end
+let idd = -1e6*(ivcc_pd + ivddl_pd)
+echo "base_max_v = $&base_max"
+echo "vce_max_v = $&vce_max"
+echo "idd_ua = $&idd"
+.endc
+.end
