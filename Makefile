@@ -1,0 +1,45 @@
+# Dewbeam
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+BENCHES := rf system powerdown
+
+.PHONY: all rtl sim test pytest logic signoff blocks clean
+
+all: rtl sim
+
+rtl:
+	bash scripts/build_rtl.sh
+
+sim: rtl
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; \
+	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done
+
+test: rtl pytest logic signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash tests/logic/run.sh
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+blocks:
+	@for deck in benches/blocks/*.sp; do \
+	  for corner in tt ss_cold ss_hot ff_cold; do \
+	    $(PYTHON) scripts/blocksim.py $$deck --corner $$corner > /dev/null || echo "FAILED $$deck $$corner"; \
+	  done; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,601 @@
+// Calibration logic testbench
+
+`timescale 1ns / 1ps
+
+module cal_logic_tb;
+
+  localparam int W = 8;
+  localparam int K = 5;
+  localparam real PERIOD = 20.0;
+  localparam real CAL_LIMIT = 2000.0;
+  localparam int SEARCH_LIMIT = 200;
+  localparam int BENCH_LIMIT = 400000;
+
+  localparam real CMP_DELAY = 4.0;
+
+  typedef enum int {NORMAL, STUCK_LOW, STUCK_HIGH} mode_t;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic en = 1'b0;
+  logic cal = 1'b0;
+  logic cmp;
+  logic en_ack = 1'b0;
+  logic done, err, en_a, strobe;
+  logic [8:0] code;
+
+  int failures = 0;
+  int checks = 0;
+  int reset_unknowns = 0;
+  int invariant_failures = 0;
+
+  cal_logic #(.W(W), .K(K)) dut (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .en    (en),
+    .cal   (cal),
+    .cmp   (cmp),
+    .en_ack(en_ack),
+    .done  (done),
+    .err   (err),
+    .code  (code),
+    .en_a  (en_a),
+    .strobe(strobe)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Run the kit clock gate beside the behavioural one
+  logic kit_gated_clk;
+  int gate_compares = 0;
+  int gate_mismatches = 0;
+
+  sg13g2_lgcp_1 kit_gate (
+    .GCLK(kit_gated_clk),
+    .CLK (clk),
+    .GATE(dut.clock_enable)
+  );
+
+  always @(clk) begin
+    #1;
+    if (rst_n === 1'b1) begin
+      gate_compares++;
+      if (kit_gated_clk !== dut.gated_clk) gate_mismatches++;
+    end
+  end
+
+  // Model the analog loop
+  mode_t mode = NORMAL;
+  int target = 0;
+  logic decision = 1'b0;
+  bit strict = 1'b1;
+  realtime code_changed_at = 0.0;
+  realtime strobe_rose_at = 0.0;
+  realtime window_until = 0.0;
+  bit strobe_high = 1'b0;
+
+  // Return en_ack 2.5 clocks after en_a by default, away from the clock edges
+  realtime ack_rise = 50.0;
+  realtime ack_fall = 50.0;
+  bit ack_missing = 1'b0;
+
+  always @(en_a) begin
+    if (en_a === 1'b1) en_ack <= #(ack_rise) ~ack_missing;
+    else en_ack <= #(ack_fall) 1'b0;
+  end
+
+  always @(code) code_changed_at = $realtime;
+
+  // Answer one up to and including the target, so a search ends exactly on it
+  function automatic logic answer(input logic [8:0] trial);
+    case (mode)
+      STUCK_LOW:  return 1'b0;
+      STUCK_HIGH: return 1'b1;
+      default:    return (trial <= 9'(target)) ? 1'b1 : 1'b0;
+    endcase
+  endfunction
+
+  // Hold the decision from the strobe to the next strobe, unknown while it resolves
+  always @(posedge strobe) begin
+    strobe_high = 1'b1;
+    strobe_rose_at = $realtime;
+    window_until = $realtime + 2 * PERIOD;
+    if (strict) begin
+      check(en_a === 1'b1 && en_ack === 1'b1, "strobe with the analog part powered");
+      check($realtime - code_changed_at >= K * PERIOD - 0.5, "code settled K clocks before the strobe");
+    end
+    decision = 1'bx;
+    decision <= #(CMP_DELAY) answer(code);
+  end
+
+  always @(negedge strobe) begin
+    realtime width;
+    width = $realtime - strobe_rose_at;
+    if (strict && strobe_high) check(width > PERIOD - 0.5 && width < PERIOD + 0.5, "strobe high for one clock");
+    strobe_high = 1'b0;
+  end
+
+  // Pull cmp low while the comparator is unpowered
+  assign cmp = (en_a === 1'b1) ? decision : 1'b0;
+
+  // Track searches
+  int starts = 0;
+  int ends = 0;
+  int strobes = 0;
+  bit dead_decision = 1'b0;
+  realtime done_at = 0.0;
+  realtime err_at = 0.0;
+
+  always @(posedge dut.gated_clk) begin
+    if (dut.start === 1'b1) begin
+      starts++;
+      dead_decision = 1'b0;
+    end
+  end
+
+  always @(posedge dut.idle) ends++;
+  always @(posedge strobe) strobes++;
+
+  always @(posedge strobe) if (en_a !== 1'b1) dead_decision = 1'b1;
+  always @(negedge en_a) if ($realtime <= window_until) dead_decision = 1'b1;
+
+  always @(posedge done) begin
+    done_at = $realtime;
+    if (dead_decision) invariant("done raised after a decision on an unpowered comparator");
+  end
+
+  always @(posedge err) err_at = $realtime;
+
+  // Watch the invariants on both clock edges
+  always @(clk) begin
+    #2;
+    if (en_a === 1'b1 && code === 9'd0) invariant("en_a high on code 0");
+    if (en_a === 1'b1 && en !== 1'b1) invariant("en_a high with en low");
+    if (done === 1'b1 && err === 1'b1) invariant("done and err both high");
+  end
+
+  // Stop a runaway bench by clock count
+  int cycles = 0;
+
+  always @(posedge clk) begin
+    cycles++;
+    if (cycles > BENCH_LIMIT) $fatal(1, "bench ran past %0d clocks", BENCH_LIMIT);
+  end
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0.3f ns: %s (code %0d done %b err %b en_a %b)", $realtime, what, code, done, err, en_a);
+    end
+  endtask
+
+  task automatic invariant(input string what);
+    invariant_failures++;
+    failures++;
+    $display("FAIL at %0.3f ns: %s", $realtime, what);
+  endtask
+
+  task automatic count_unknowns(input string when);
+    int unknown = 0;
+    logic [13:0] outputs;
+    outputs = {done, err, en_a, strobe, code};
+    for (int i = 0; i < 14; i++) if ($isunknown(outputs[i])) unknown++;
+    reset_unknowns += unknown;
+    check(unknown == 0, {"outputs known ", when});
+    check(outputs === 14'd0, {"outputs cleared ", when});
+  endtask
+
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // Place the next input change a given time after a rising clock edge
+  task automatic after_edge(input real delay);
+    @(posedge clk);
+    #(delay);
+  endtask
+
+  task automatic reset_with(input logic en_level, input real release_phase);
+    en = en_level;
+    cal = 1'b0;
+    #3 rst_n = 1'b0;
+    #0.5 count_unknowns("during reset");
+    check(en_a === 1'b0, "en_a low during reset");
+    clocks(3);
+    after_edge(release_phase);
+    rst_n = 1'b1;
+  endtask
+
+  task automatic wait_end(input int first_ends, output bit ended);
+    int waited = 0;
+    while (ends == first_ends && waited < SEARCH_LIMIT) begin
+      @(posedge clk);
+      waited++;
+    end
+    ended = (ends != first_ends);
+    #1;
+  endtask
+
+  function automatic int expected_code();
+    case (mode)
+      STUCK_LOW:  return 0;
+      STUCK_HIGH: return 511;
+      default:    return target;
+    endcase
+  endfunction
+
+  task automatic check_result(input string what);
+    int expected = expected_code();
+    bit valid = (expected != 0) && (expected != 511);
+    check(code === 9'(expected), $sformatf("%s: code %0d, expected %0d", what, code, expected));
+    check(done === valid && err === !valid, $sformatf("%s: done %b err %b for code %0d", what, done, err, expected));
+    check(en_a === (en & valid), $sformatf("%s: en_a after the search", what));
+  endtask
+
+  // Follow one search to its end
+  task automatic follow_search(input string what, input int first_starts, input int first_strobes,
+                               input int first_ends, input realtime began, output realtime took);
+    bit ended;
+    wait_end(first_ends, ended);
+    check(ended, {what, ": search ended"});
+    check(starts == first_starts + 1, {what, ": exactly one search"});
+    check(strobes == first_strobes + 9, {what, ": nine strobes"});
+    check_result(what);
+    took = (done === 1'b1 ? done_at : err_at) - began;
+  endtask
+
+  // Start a search from an enabled idle state with a cal pulse
+  task automatic search_by_cal(input string what, output realtime took);
+    int first_starts = starts;
+    int first_strobes = strobes;
+    int first_ends = ends;
+    realtime began;
+    after_edge(3.0);
+    cal = 1'b1;
+    began = $realtime;
+    clocks(3);
+    cal = 1'b0;
+    follow_search(what, first_starts, first_strobes, first_ends, began, took);
+  endtask
+
+  // Start a search with a rising en where one is pending
+  task automatic search_by_en(input string what, input real phase, output realtime took);
+    int first_starts = starts;
+    int first_strobes = strobes;
+    int first_ends = ends;
+    realtime began;
+    after_edge(phase);
+    en = 1'b1;
+    began = $realtime;
+    follow_search(what, first_starts, first_strobes, first_ends, began, took);
+  endtask
+
+  // Confirm that nothing starts for a while
+  task automatic expect_quiet(input string what, input int span);
+    int first_starts = starts;
+    int first_strobes = strobes;
+    clocks(span);
+    check(starts == first_starts && strobes == first_strobes, {what, ": no search started"});
+  endtask
+
+  task automatic disable_logic();
+    after_edge(7.0);
+    en = 1'b0;
+    #0.01 check(en_a === 1'b0, "en_a falls with en");
+    clocks(8);
+  endtask
+
+  int aborted = 0;
+  int completed = 0;
+  int named[6] = '{1, 255, 256, 510, 0, 511};
+  realtime took;
+  realtime reset_took[20];
+  realtime shortest, longest;
+  logic [8:0] kept;
+  int gated_edges;
+  int first_starts;
+  int first_strobes;
+  bit ended;
+
+  always @(posedge dut.gated_clk) gated_edges++;
+
+  initial begin
+    $display("cal_logic bench, W = %0d, K = %0d", W, K);
+
+    // Check the outputs before the first clock edge
+    #0.5 rst_n = 1'b0;
+    #0.5 count_unknowns("at power-up");
+    en = 1'b1;
+    #1 check(en_a === 1'b0, "en_a low while held in reset");
+    clocks(4);
+
+    // Release reset at every phase of the clock
+    $display("reset release at 20 clock phases");
+    mode = NORMAL;
+    target = 300;
+    shortest = 1.0e9;
+    longest = 0.0;
+    for (int phase = 0; phase < 20; phase++) begin
+      reset_with(1'b1, real'(phase));
+      begin
+        realtime released;
+        int first_ends;
+        released = $realtime;
+        first_ends = ends;
+        wait_end(first_ends, ended);
+        check(ended, $sformatf("release phase %0d: search ended", phase));
+        check_result($sformatf("release phase %0d", phase));
+        reset_took[phase] = done_at - released;
+      end
+      if (reset_took[phase] < shortest) shortest = reset_took[phase];
+      if (reset_took[phase] > longest) longest = reset_took[phase];
+    end
+    check(longest - shortest <= PERIOD + 0.5, "search time spread over release phases within one clock");
+    check(longest <= CAL_LIMIT, "search within 2 us of reset release");
+    $display("  reset release to done: %0.1f to %0.1f ns (%0.1f to %0.1f clocks)",
+             shortest, longest, shortest / PERIOD, longest / PERIOD);
+
+    // Assert reset during a search
+    $display("reset asserted during a search");
+    reset_with(1'b0, 5.0);
+    clocks(3);
+    check(dut.reset_n === 1'b1, "internal reset released with en low");
+    search_by_en("after reset", 5.0, took);
+    cal = 1'b1;
+    clocks(30);
+    #3 rst_n = 1'b0;
+    #0.5 count_unknowns("asserted mid-search");
+    clocks(2);
+    cal = 1'b0;
+    after_edge(5.0);
+    rst_n = 1'b1;
+    wait_end(ends, ended);
+    check(ended && done === 1'b1 && code === 9'(target), "search runs again after reset mid-search");
+
+    // Sweep every target through cal edges
+    $display("targets 0 to 511 by cal edges");
+    for (int value = 0; value < 512; value++) begin
+      target = value;
+      search_by_cal($sformatf("target %0d", value), took);
+      check(took <= CAL_LIMIT, $sformatf("target %0d: %0.1f ns from the cal edge", value, took));
+    end
+
+    // Run the named targets from a fresh enable
+    $display("named targets from enable");
+    for (int i = 0; i < 6; i++) begin
+      target = named[i];
+      reset_with(1'b0, 5.0);
+      clocks(3);
+      search_by_en($sformatf("target %0d from enable", target), 5.0, took);
+      check(took <= CAL_LIMIT, $sformatf("target %0d: %0.1f ns from en", target, took));
+      $display("  target %0d: code %0d done %b err %b, %0.1f ns from en", target, code, done, err, took);
+    end
+
+    // Stick the comparator at either level
+    $display("comparator stuck low and high");
+    for (int stuck = 0; stuck < 2; stuck++) begin
+      mode = stuck ? STUCK_HIGH : STUCK_LOW;
+      reset_with(1'b0, 5.0);
+      clocks(3);
+      search_by_en(stuck ? "stuck high" : "stuck low", 5.0, took);
+      clocks(5);
+      check(en_a === 1'b0, "en_a stays low after err with en high");
+      expect_quiet("en held high after err", 100);
+      mode = NORMAL;
+      target = 77;
+      disable_logic();
+      search_by_en("next enable after err", 5.0, took);
+    end
+
+    // Drop en at every half clock of a search
+    $display("en dropped at every half clock of a search");
+    mode = NORMAL;
+    for (int step = 0; step < 2 * 84; step++) begin
+      bit had_done;
+      int first_ends;
+      target = 137 + step;
+      reset_with(1'b0, 5.0);
+      clocks(3);
+      strict = 1'b0;
+      first_starts = starts;
+      after_edge(3.0);
+      en = 1'b1;
+      wait (starts > first_starts);
+      first_ends = ends;
+      #(3.0 + step * PERIOD / 2);
+      en = 1'b0;
+      #0.01 check(en_a === 1'b0, $sformatf("drop step %0d: en_a falls with en", step));
+      clocks(6);
+      check(dut.idle === 1'b1 && ends == first_ends + 1, $sformatf("drop step %0d: search stopped", step));
+
+      // Accept done only when en fell after the last read, which the dead-decision monitor confirms
+      if (done === 1'b1) begin
+        completed++;
+        check(code === 9'(target) && err === 1'b0, $sformatf("drop step %0d: finished search keeps its code", step));
+      end else begin
+        aborted++;
+        check(err === 1'b0, $sformatf("drop step %0d: aborted without err", step));
+      end
+      strict = 1'b1;
+      if (done !== 1'b1) search_by_en($sformatf("drop step %0d, next enable", step), 9.0, took);
+    end
+    $display("  %0d drops aborted the search, %0d came after the last read", aborted, completed);
+
+    // Hold cal high across an enable
+    $display("cal held high across enable");
+    target = 200;
+    reset_with(1'b0, 5.0);
+    clocks(3);
+    cal = 1'b1;
+    clocks(5);
+    search_by_en("first enable with cal high", 5.0, took);
+    expect_quiet("cal held high after the first search", 100);
+    disable_logic();
+    target = 201;
+    after_edge(5.0);
+    en = 1'b1;
+    expect_quiet("cal held high across a wake-up", 100);
+    check(done === 1'b1 && code === 9'd200 && en_a === 1'b1, "code kept with cal held high");
+    cal = 1'b0;
+    clocks(5);
+    search_by_cal("cal edge after cal held high", took);
+
+    // Raise cal while powered down and hold it through the wake-up
+    $display("cal raised during power-down and held");
+    for (int late = 0; late < 6; late++) begin
+      kept = code;
+      target = 230 + late;
+      after_edge(7.0);
+      en = 1'b0;
+      clocks(late);
+      #2 cal = 1'b1;
+      clocks(10);
+      after_edge(11.0);
+      en = 1'b1;
+      expect_quiet($sformatf("cal raised %0d clocks into power-down", late), 100);
+      check(done === 1'b1 && code === kept, $sformatf("cal raised %0d clocks into power-down: code kept", late));
+      cal = 1'b0;
+      clocks(5);
+    end
+
+    // Pulse cal while powered down
+    $display("cal pulsed during power-down");
+    for (int late = 0; late < 6; late++) begin
+      target = 220 + late;
+      kept = code;
+      after_edge(7.0);
+      en = 1'b0;
+      clocks(late);
+      #2 cal = 1'b1;
+      #(late == 0 ? 1.0 : late * 15.0) cal = 1'b0;
+      clocks(10);
+      after_edge(11.0);
+      en = 1'b1;
+      expect_quiet($sformatf("cal pulse %0d clocks after en fell", late), 100);
+      check(done === 1'b1 && code === kept, $sformatf("cal pulse %0d clocks after en fell: code kept", late));
+    end
+
+    // Raise cal during a repeated search, then drop en in it
+    $display("cal edge and en drop during a repeated search");
+    for (int drop = 5; drop < 80; drop += 6) begin
+      int first_ends;
+      target = 300 + drop;
+      first_starts = starts;
+      first_ends = ends;
+      after_edge(3.0);
+      cal = 1'b1;
+      clocks(3);
+      cal = 1'b0;
+      wait (starts > first_starts);
+      #1 check(done === 1'b0, $sformatf("repeat %0d: done cleared at the start", drop));
+      clocks(drop / 2);
+      #3 cal = 1'b1;
+      clocks(3);
+      cal = 1'b0;
+      clocks(drop - drop / 2 - 3 > 0 ? drop - drop / 2 - 3 : 0);
+      after_edge(9.0);
+      check(starts == first_starts + 1, $sformatf("repeat %0d: cal during the search ignored", drop));
+      if (ends == first_ends) begin
+        strict = 1'b0;
+        en = 1'b0;
+        clocks(6);
+        if (done === 1'b1) begin
+          check(code === 9'(target), $sformatf("repeat %0d: finished before the drop with its code", drop));
+        end else begin
+          check(err === 1'b0, $sformatf("repeat %0d: aborted without err", drop));
+          search_by_en($sformatf("repeat %0d, next enable", drop), 5.0, took);
+        end
+        strict = 1'b1;
+        after_edge(5.0);
+        en = 1'b1;
+      end else begin
+        check_result($sformatf("repeat %0d, finished", drop));
+      end
+    end
+
+    // Wake on the kept code without a clock
+    $display("wake-up at 20 clock phases");
+    for (int phase = 0; phase < 20; phase++) begin
+      kept = code;
+      disable_logic();
+      clocks(10);
+      gated_edges = 0;
+      clocks(20);
+      check(gated_edges == 0, $sformatf("wake phase %0d: logic clock stopped", phase));
+      after_edge(real'(phase));
+      en = 1'b1;
+      #0.01 check(en_a === 1'b1, $sformatf("wake phase %0d: en_a follows en at once", phase));
+      check(done === 1'b1 && code === kept, $sformatf("wake phase %0d: code kept", phase));
+      clocks(3);
+      check(gated_edges > 0, $sformatf("wake phase %0d: logic clock running", phase));
+    end
+    target = 411;
+    search_by_cal("cal edge after the wake-ups", took);
+
+    // Delay en_ack well past the hold time
+    $display("slow and missing en_ack");
+    ack_rise = 600.0;
+    disable_logic();
+    clocks(10);
+    after_edge(3.0);
+    en = 1'b1;
+    target = 412;
+    clocks(2);
+    search_by_cal("cal edge just after a wake-up, slow en_ack", took);
+    ack_rise = 50.0;
+    target = 413;
+    after_edge(3.0);
+    cal = 1'b1;
+    clocks(3);
+    cal = 1'b0;
+    clocks(40);
+    strict = 1'b0;
+    en = 1'b0;
+    clocks(4);
+    strict = 1'b1;
+    ack_rise = 600.0;
+    search_by_en("enable soon after an abort, slow en_ack", 3.0, took);
+    ack_rise = 50.0;
+
+    // Withhold en_ack
+    mode = STUCK_LOW;
+    search_by_cal("stuck low before a missing en_ack", took);
+    disable_logic();
+    ack_missing = 1'b1;
+    after_edge(3.0);
+    en = 1'b1;
+    first_strobes = strobes;
+    clocks(150);
+    check(strobes == first_strobes && done === 1'b0 && err === 1'b0 && dut.idle === 1'b0,
+          "missing en_ack holds the search before the first strobe");
+    disable_logic();
+    ack_missing = 1'b0;
+    mode = NORMAL;
+    target = 414;
+    search_by_en("enable after a missing en_ack", 3.0, took);
+
+    // Stop the clock after an err too
+    mode = STUCK_LOW;
+    search_by_cal("stuck low before power-down", took);
+    disable_logic();
+    clocks(10);
+    gated_edges = 0;
+    clocks(20);
+    check(gated_edges == 0, "logic clock stopped after err");
+    mode = NORMAL;
+    target = 5;
+    search_by_en("enable after err and power-down", 13.0, took);
+
+    check(gate_compares > 1000 && gate_mismatches == 0,
+          $sformatf("behavioural gate matches sg13g2_lgcp_1 (%0d of %0d edges differ)", gate_mismatches, gate_compares));
+    check(invariant_failures == 0, "invariants held");
+
+    $display("bench done after %0d clocks, %0d searches", cycles, starts);
+    $display("failures = %0d", failures);
+    $display("checks = %0d", checks);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+endmodule
