@@ -45,14 +45,14 @@ meas tran vcem_pd max v(x1.vbm,x1.xcore.ema) from=100n to=300n
 meas tran ivcc_pd avg vcc#branch from=280n to=300n
 meas tran ivddl_pd avg vddl#branch from=280n to=300n
 let base_max = b1_pd
-if b2_pd > base_max
+if b2_pd gt base_max
   let base_max = b2_pd
 end
 let vce_max = vce1_pd
-if vce2_pd > vce_max
+if vce2_pd gt vce_max
   let vce_max = vce2_pd
 end
-if vcem_pd > vce_max
+if vcem_pd gt vce_max
   let vce_max = vcem_pd
 end
 let idd = -1e6*(ivcc_pd + ivddl_pd)

@@ -54,7 +54,7 @@ foreach bit 8 7 6 5 4 3 2 1 0
   reset
   save cmp vddl
   tran 10p 5n
-  let decision = v(cmp)[length(v(cmp)) - 1] > v(vddl)[0]/2
+  let decision = v(cmp)[length(v(cmp)) - 1] gt v(vddl)[0]/2
   if decision
     setplot const
     let code = code + 2^$bit
@@ -75,10 +75,10 @@ let vce_q1 = v(x1.xcore.mid) - v(x1.e1)
 let vce_q2 = v(x1.c2) - v(x1.xcore.mid)
 let vce_qm = v(x1.vbm) - v(x1.xcore.ema)
 let vce_max = vce_q1
-if vce_q2 > vce_max
+if vce_q2 gt vce_max
   let vce_max = vce_q2
 end
-if vce_qm > vce_max
+if vce_qm gt vce_max
   let vce_max = vce_qm
 end
 let ic_pair_ma = 1000*ic_pair

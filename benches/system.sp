@@ -147,15 +147,15 @@ let gain_db = 20*log10((out_high - out_low)/2/5m)
 let wake1 = 100*(ic_wake1/ic_cal - 1)
 let wake2 = 100*(ic_wake2/ic_cal - 1)
 let wake_error = wake1
-if abs(wake2) > abs(wake1)
+if abs(wake2) gt abs(wake1)
   let wake_error = wake2
 end
 let wake_supply = 100*(ic_wake3/ic_cal - 1)
 let vce_run = vce1_run
-if vce2_run > vce_run
+if vce2_run gt vce_run
   let vce_run = vce2_run
 end
-if vcem_run > vce_run
+if vcem_run gt vce_run
   let vce_run = vcem_run
 end
 echo "code = $&code"
