@@ -2,17 +2,17 @@ Dewbeam powerdown bench
 .include cells/dewbeam.sp
 .include sg13g2_stdcell.spice
 
-* supplies
-vcc vcc 0 dc {vdd}
-vddl vddl 0 dc {vddl}
+* supplies, ramped from zero
+vcc vcc 0 pwl(0 0 1u {vdd})
+vddl vddl 0 pwl(0 0 1u {vddl})
 
 * bench reference, drawn only while enabled
 bref iref 0 i = 50u*tanh(v(iref)/0.05)*(v(ena_s) > 0.5*{vddl} ? 1 : 0)
 
-* logic drivers, enabled on code 256 and then powered down at 20 ns
-vena ena_s 0 pwl(0 {vddl} 20n {vddl} 20.2n 0)
+* logic drivers, enabled on code 256 from 1.2 us and powered down at 1.5 us
+vena ena_s 0 pwl(0 0 1.2u 0 1.2002u {vddl} 1.5u {vddl} 1.5002u 0)
 vstr str_s 0 dc 0
-vcode code_s 0 dc {vddl}
+vcode code_s 0 pwl(0 0 1u {vddl})
 xben en_a ena_s vddl 0 sg13g2_buf_1
 xbst strobe str_s vddl 0 sg13g2_buf_1
 xb0 code0 0 vddl 0 sg13g2_buf_1
@@ -36,14 +36,17 @@ x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 c
 .control
 set num_threads=1
 save vcc#branch vddl#branch x1.b1 x1.xcore.b2 x1.xcore.mid x1.e1 x1.c2 x1.vbm x1.xcore.ema x1.vcc_core
-tran 100p 300n 0 200p
-meas tran b1_pd max v(x1.b1) from=100n to=300n
-meas tran b2_pd max v(x1.xcore.b2) from=100n to=300n
-meas tran vce1_pd max v(x1.xcore.mid,x1.e1) from=100n to=300n
-meas tran vce2_pd max v(x1.c2,x1.xcore.mid) from=100n to=300n
-meas tran vcem_pd max v(x1.vbm,x1.xcore.ema) from=100n to=300n
-meas tran ivcc_pd avg vcc#branch from=280n to=300n
-meas tran ivddl_pd avg vddl#branch from=280n to=300n
+tran 100p 1.8u 0 2n
+meas tran b1_pd max v(x1.b1) from=1.6u to=1.8u
+meas tran b2_pd max v(x1.xcore.b2) from=1.6u to=1.8u
+let vce_q1 = v(x1.xcore.mid) - v(x1.e1)
+let vce_q2 = v(x1.c2) - v(x1.xcore.mid)
+let vce_qm = v(x1.vbm) - v(x1.xcore.ema)
+meas tran vce1_pd max vce_q1 from=1.6u to=1.8u
+meas tran vce2_pd max vce_q2 from=1.6u to=1.8u
+meas tran vcem_pd max vce_qm from=1.6u to=1.8u
+meas tran ivcc_pd avg vcc#branch from=1.78u to=1.8u
+meas tran ivddl_pd avg vddl#branch from=1.78u to=1.8u
 let base_max = b1_pd
 if b2_pd gt base_max
   let base_max = b2_pd

@@ -47,6 +47,10 @@ x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 c
 
 .control
 set num_threads=1
+
+* Find every operating point by ramping the supplies over 500 ns, because Newton from
+* all nodes at zero runs the DAC at full scale and drives the HBTs out of their thermal range.
+optran 0 0 0 1n 1u 500n
 * search, one operating point and a strobe transient a bit
 let code = 0
 foreach bit 8 7 6 5 4 3 2 1 0
