@@ -48,9 +48,13 @@ x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 c
 .control
 set num_threads=1
 
-* Find every operating point by ramping the supplies over 500 ns, because Newton from
-* all nodes at zero runs the DAC at full scale and drives the HBTs out of their thermal range.
-optran 0 0 0 1n 1u 500n
+* Find every operating point by ramping the supplies over 500 ns, because Newton from all
+* nodes at zero drives the self-heated HBTs out of their thermal range. Steps under 3 ns
+* leave the HBT small-signal state 2 dB off after the ramp, so the step stays at 5 ns.
+option noopiter
+option gminsteps=0
+option srcsteps=0
+optran 0 0 0 5n 1u 500n
 * search, one operating point and a strobe transient a bit
 let code = 0
 foreach bit 8 7 6 5 4 3 2 1 0
@@ -90,7 +94,9 @@ echo "ic_pair_ma = $&ic_pair_ma"
 echo "ic_error_pct = $&ic_error"
 echo "vce_max_v = $&vce_max"
 
-* stability, 0.1 to 40 GHz
+* S-parameters on a 0.1 GHz grid, 0.1 to 40 GHz. Reset first, because a small-signal run
+* straight after a ramped operating point starts from sources left at zero.
+reset
 sp lin 400 0.1G 40G
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
@@ -98,13 +104,18 @@ let mu_min = vecmin(mu)
 echo "mu_min = $&mu_min"
 
 * band, 12 to 14 GHz
-sp lin 21 12G 14G
-let s21_min = vecmin(db(s_2_1))
-let s11_max = vecmax(db(s_1_1))
+let band = (frequency ge 11.99e9) and (frequency le 14.01e9)
+let s21_band = db(s_2_1)*band + 1000*(1 - band)
+let s11_band = db(s_1_1)*band - 1000*(1 - band)
+let s21_min = vecmin(s21_band)
+let s11_max = vecmax(s11_band)
+let band_points = mean(band)*length(band)
+echo "band_points = $&band_points"
 echo "s21_min_db = $&s21_min"
 echo "s11_max_db = $&s11_max"
 
 * noise figure against a 290 K source
+reset
 noise v(rfout) vp1 lin 21 12G 14G
 setplot previous
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
