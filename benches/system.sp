@@ -106,10 +106,11 @@ let ic_pair = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q
 + + @q.x1.xcore.xq1d.qnpn13g2[ic] + @q.x1.xcore.xq1e.qnpn13g2[ic] + @q.x1.xcore.xq1f.qnpn13g2[ic]
 + + @q.x1.xcore.xq1g.qnpn13g2[ic] + @q.x1.xcore.xq1h.qnpn13g2[ic] + @q.x1.xcore.xq1i.qnpn13g2[ic]
 + + @q.x1.xcore.xq1j.qnpn13g2[ic]
-let rst_norm = v(rst_n)/v(vddl)
-let done_norm = v(done)/v(vddl)
+let logic_high = v(vddl)[length(v(vddl)) - 1]
+let rst_norm = v(rst_n)/logic_high
+let done_norm = v(done)/logic_high
 let code_value = (256*v(code8) + 128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4)
-+ + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vddl)
++ + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/logic_high
 let power = -(v(vcc)*vcc#branch + v(vddl)*vddl#branch)
 let vce_q1 = v(x1.xcore.mid) - v(x1.e1)
 let vce_q2 = v(x1.c2) - v(x1.xcore.mid)
@@ -119,7 +120,7 @@ let vce_qm = v(x1.vbm) - v(x1.xcore.ema)
 meas tran t_release when rst_norm=0.5 rise=1
 meas tran t_done when done_norm=0.5 rise=1
 meas tran code_read find code_value at=3400n
-let err_norm = v(err)/v(vddl)
+let err_norm = v(err)/logic_high
 meas tran err_read find err_norm at=3400n
 meas tran ic_cal avg ic_pair from=3300n to=3400n
 meas tran power_cal avg power from=3300n to=3400n
@@ -133,7 +134,8 @@ meas tran ic_wake1 find ic_pair at=3961n
 meas tran ic_wake2 find ic_pair at=4459n
 meas tran ic_wake3 find ic_pair at=4961n
 
-* largest collector-emitter voltage over the run
+* largest collector-emitter voltage over the run, and in the third wake-up alone
+meas tran vce2_wake3 max vce_q2 from=4.8u to=5u
 meas tran vce1_run max vce_q1 from=0 to=5u
 meas tran vce2_run max vce_q2 from=0 to=5u
 meas tran vcem_run max vce_qm from=0 to=5u

@@ -25,9 +25,11 @@ xrr7 r7 r8 gnd rppd w=2u l=2.8u
 xrr8 r8 r9 gnd rppd w=2u l=2.8u
 xrr9 r9 vref gnd rppd w=2u l=2.8u
 
-* header gate driver, 1.3 pF of header gate to turn on within 1 ns
+* header gate driver
+* The weak pull-down turns the header on over about 10 ns, so vcc_core rises after vb2
+* and the cascode never holds the full supply while its base is still low.
 xmdp hgate en vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2
-xmdn hgate en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
+xmdn hgate en gnd gnd sg13_hv_nmos w=1u l=0.45u
 
 * header, 13 ohm so 65 mV of the Q2 headroom at 5 mA
 xmh vcc_core hgate vsense vcc sg13_hv_pmos w=600u l=0.45u ng=60
