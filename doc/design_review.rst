@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and
+the plan. A second reading of the plan added cases R1 to R6. Each finding below was worked
+through on the schematic, and the last column names the run or test that covers it. A
+figure in that column comes from the schematic at the typical corner unless it says
+otherwise, and "not yet run" means exactly that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit draws an independent 10 % area factor for every npn13G2 instance, so a
+       replica of one to four units cannot hold the pair's current within 5 % over 16
+       seeds at four corners.
+     - serious
+     - The comparator checks the pair's own collector current across Rs (40 ohm) against
+       iref across Rr (4 kohm), both built from one rppd unit. The replica still sets the
+       bias.
+     - ``ic_accuracy`` row (rf, 16 seeds at every corner in ``signoff run``). The
+       100-seed run at tt outside CI is not yet run.
+   * - 2
+     - In power-down the collectors stay at vcc through Lc while the bases are grounded, so
+       the cascode holds the full supply collector-emitter.
+     - serious
+     - An sg13_hv PMOS header opens vcc_core, and vcc_core is pulled to ground.
+     - ``vce_pd`` and ``pd_bases`` rows (powerdown). At tt: 0.32 V and 0.24 mV.
+   * - 3
+     - Mode changes leave done high on a wrong code or restart the search (en dropped
+       mid-search, iref absent, cal held high, asynchronous reset release).
+     - serious
+     - Search only while enabled, abort on en low, act on a synchronised cal edge only
+       when enabled and idle, raise err instead of done at either end of the code range,
+       release reset on a clock edge.
+     - Logic bench (``failures = 0`` of 25,287 checks). The system run with iref absent
+       is not yet run.
+   * - 4
+     - The enable path ran through the synchroniser, which puts wake-up past 100 ns at
+       ss_hot.
+     - serious
+     - Once done is high, en drives en_a through gates alone.
+     - ``wake`` row, en edge 1 ns after and 1 ns before a clock edge. At tt: -0.64 %.
+   * - 5
+     - A search with full-settle bit transients, and a 13 GHz tone over the whole system
+       run, exceed the CI time.
+     - serious
+     - Each rf bit is an operating point and a 5 ns strobe transient. The system tone is
+       gated to 5 ns.
+     - CPU time at tt: rf 132 s, system 217 s. The ss_cold timing is not yet run.
+   * - 6
+     - With vddl first the search can run on a dead comparator. With vcc first the level
+       shifters can enable the amplifier at any code.
+     - moderate
+     - The search waits for en_ack. Every level_up output is low while vddl is absent, by a
+       detector that pulls the latch down.
+     - Block bench ``level_power_tb`` at four corners and two crossings. System runs with
+       either supply 2 us late are not yet run.
+   * - 7
+     - The running bench clock costs about 30 uA in power-down.
+     - moderate
+     - The logic clock is gated with the kit's clock-gating cell while disabled and idle.
+     - ``pd_current`` stretch row (85 C): 0.11 uA at tt. The powerdown bench does not yet
+       contain the synthesised logic.
+   * - 8
+     - With 8 bits the LSB reaches 1.2 % and a high draw at ss_hot saturates the DAC.
+     - moderate
+     - 9 bits with full scale about twice the nominal need.
+     - rf prints the final code (251 at tt). Corner codes come from ``signoff run``.
+   * - 9
+     - The calibration time left out the strobe and read clocks.
+     - moderate
+     - The budget counts them. The logic adds two clocks before done, so that an en drop
+       just before the last read cannot raise done.
+     - ``cal_time`` row. At tt: 1.605 us from reset release.
+   * - 10
+     - Enabled on code 0, the cascode loses its Vbe and Q1 reaches 1.57 V.
+     - moderate
+     - en_a rises together with the first trial code.
+     - Logic bench. The system bench prints the largest collector-emitter voltage of the
+       whole run (``vce_run_max_v``).
+   * - R1
+     - A resistor-set DAC reference moves the retained current by about 17 % when vcc
+       moves from 2.1 to 2.3 V between calibration and wake-up.
+     - serious
+     - dac_bias is a cascoded beta-multiplier reference with a start-up circuit and a
+       regulated follower. The DAC current moves 0.5 % over the supply range.
+     - ``wake_supply`` row of the project (system, third wake-up at the other end of the
+       supply range). At tt: +0.39 %.
+   * - R2
+     - Noise figure and S11 are judged on the schematic only, while the requirement binds
+       them on the extracted core.
+     - moderate
+     - The lna_core configuration will carry nf and s11 rows beside the locked s21 row.
+     - Not built yet (the core is not drawn). Listed in signoff/pending.
+   * - R3
+     - No row checks the current that the clocked search reaches, so settling, comparator
+       memory and kickback go unseen.
+     - serious
+     - The system bench reports the collector current after its own clocked search
+       against 100 iref.
+     - ``ic_realtime`` row of the project. At tt: -0.21 %.
+   * - R4
+     - A repeated search that is aborted or ends at a range end leaves done high on a trial
+       or end code.
+     - serious
+     - done and err clear when a search starts and are set only at its end. After an abort
+       or an err the next high level on en starts a search.
+     - Logic bench cases for a cal edge and an en drop inside a repeated search.
+   * - R5
+     - en_ack proves only that the level shifters pass, not that vcc is high enough to
+       calibrate.
+     - moderate
+     - The datasheet requires rst_n to stay low until vcc and vddl are within range.
+       No vcc level detector is built.
+     - Not simulated. The system bench releases reset after both supplies settle.
+   * - R6
+     - A cal edge during power-down starts a search at the next enable and loses the
+       retained code.
+     - serious
+     - The edge detector's previous-value register is held at 1 while en is low.
+     - Logic bench case for cal pulsed in power-down, and the co-simulation block bench.
