@@ -28,9 +28,9 @@ Every figure below comes from the schematic, at the typical corner (tt, 2.2 V, 2
 
 | Figure | Limit | tt, schematic | Bench |
 |---|---|---|---|
-| S21, least over 12 to 14 GHz | at least 12 dB | 17.86 dB | rf |
+| S21, least over 12 to 14 GHz | at least 12 dB | 17.60 dB | rf |
 | Noise figure, greatest over 12 to 14 GHz | at most 4.0 dB | 2.89 dB | rf (.noise) |
-| S11, greatest over 12 to 14 GHz | at most -7 dB | -12.75 dB | rf |
+| S11, greatest over 12 to 14 GHz | at most -7 dB | -13.24 dB | rf |
 | mu, least over 0.1 to 40 GHz | at least 1 | 1.070 | rf |
 | Collector-emitter voltage, enabled | at most 1.5 V | 1.07 V | rf |
 | Collector current after calibration (code 251) | within 5 % | -0.21 % | rf |
@@ -47,7 +47,11 @@ Every figure below comes from the schematic, at the typical corner (tt, 2.2 V, 2
 
 The power figure counts the transistor circuit and the kit buffers that stand for the logic's output drivers. The calibration logic itself runs in Icarus through d_cosim and draws no current in the simulation.
 
-One rf run takes 132 s of CPU time and one system run 217 s at tt (8-core machine, one thread a run).
+One rf run takes 138 s of CPU time and one system run 217 s at tt (8-core machine, one thread a run). The whole `signoff run` took 32 minutes on 8 cores.
+
+The small-signal figures of the rf bench move by up to 0.3 dB between runs on the same collector current, depending on the time step of ngspice's transient operating point that precedes them (doc/failures.md, Simulation). With the HBT self-heating switched off, every step size and a plain Newton operating point give the same S21, so the spread is taken as a simulation artifact and not as a property of the design.
+
+The margins at the other corners are thin on two rows (schematic, rf at the nominal corner, `signoff run` before the last change to the search): S11 at ff_cold was -7.03 dB and the noise figure at ss_hot 3.91 dB.
 
 ## Sign-off
 
