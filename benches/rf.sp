@@ -3,27 +3,26 @@ Dewbeam rf bench
 .include sg13g2_stdcell.spice
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0
-.param ramp_from=0 strobe_at=1000n
 
-* supplies, ramped from zero for the search transients and held for the small-signal runs
-vcc vcc 0 dc {vdd} pwl(0 {ramp_from*vdd} 500n {vdd})
-vddl vddl 0 dc {vddl} pwl(0 {ramp_from*vddl} 500n {vddl})
+* supplies
+vcc vcc 0 dc {vdd}
+vddl vddl 0 dc {vddl}
 
 * bench reference, 50 uA out of iref, collapsing near ground as a real sink would
 bref iref 0 i = 50u*tanh(v(iref)/0.05)
 
-* logic drivers, kit buffers at vddl; the strobe rises 500 ns after the ramp ends
-vena ena_s 0 dc {vddl} pwl(0 {ramp_from*vddl} 500n {vddl})
-vstr str_s 0 dc 0 pwl(0 0 {strobe_at} 0 {strobe_at+0.1n} {vddl} {strobe_at+3n} {vddl} {strobe_at+3.1n} 0)
-vc0 c0_s 0 dc {b0*vddl} pwl(0 {ramp_from*b0*vddl} 500n {b0*vddl})
-vc1 c1_s 0 dc {b1*vddl} pwl(0 {ramp_from*b1*vddl} 500n {b1*vddl})
-vc2 c2_s 0 dc {b2*vddl} pwl(0 {ramp_from*b2*vddl} 500n {b2*vddl})
-vc3 c3_s 0 dc {b3*vddl} pwl(0 {ramp_from*b3*vddl} 500n {b3*vddl})
-vc4 c4_s 0 dc {b4*vddl} pwl(0 {ramp_from*b4*vddl} 500n {b4*vddl})
-vc5 c5_s 0 dc {b5*vddl} pwl(0 {ramp_from*b5*vddl} 500n {b5*vddl})
-vc6 c6_s 0 dc {b6*vddl} pwl(0 {ramp_from*b6*vddl} 500n {b6*vddl})
-vc7 c7_s 0 dc {b7*vddl} pwl(0 {ramp_from*b7*vddl} 500n {b7*vddl})
-vc8 c8_s 0 dc {b8*vddl} pwl(0 {ramp_from*b8*vddl} 500n {b8*vddl})
+* logic drivers, kit buffers at vddl
+vena ena_s 0 dc {vddl}
+vstr str_s 0 pwl(0 0 1n 0 1.1n {vddl} 4n {vddl} 4.1n 0)
+vc0 c0_s 0 dc {b0*vddl}
+vc1 c1_s 0 dc {b1*vddl}
+vc2 c2_s 0 dc {b2*vddl}
+vc3 c3_s 0 dc {b3*vddl}
+vc4 c4_s 0 dc {b4*vddl}
+vc5 c5_s 0 dc {b5*vddl}
+vc6 c6_s 0 dc {b6*vddl}
+vc7 c7_s 0 dc {b7*vddl}
+vc8 c8_s 0 dc {b8*vddl}
 xben en_a ena_s vddl 0 sg13g2_buf_1
 xbst strobe str_s vddl 0 sg13g2_buf_1
 xb0 code0 c0_s vddl 0 sg13g2_buf_1
@@ -49,14 +48,21 @@ x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 c
 .control
 set num_threads=1
 
-* search, each bit a transient from zero supplies to a settled strobe at 1 us
+* Find every operating point by ramping the supplies over 500 ns, because Newton from all
+* nodes at zero drives the self-heated HBTs out of their thermal range. Steps under 3 ns
+* leave the HBT small-signal state 2 dB off after the ramp, so the step stays at 5 ns.
+option noopiter
+option gminsteps=0
+option srcsteps=0
+optran 0 0 0 5n 1u 500n
+* search, one operating point and a strobe transient a bit
 let code = 0
 foreach bit 8 7 6 5 4 3 2 1 0
   alterparam b$bit=1
   reset
   save cmp vddl
-  tran 1n 1005n
-  let decision = v(cmp)[length(v(cmp)) - 1] gt v(vddl)[length(v(vddl)) - 1]/2
+  tran 10p 5n
+  let decision = v(cmp)[length(v(cmp)) - 1] gt v(vddl)[0]/2
   if decision
     setplot const
     let code = code + 2^$bit
@@ -65,19 +71,17 @@ foreach bit 8 7 6 5 4 3 2 1 0
   end
   destroy all
 end
+reset
 echo "code = $&code"
 
-* settled state on the final code
-reset
-save vddl x1.xcore.mid x1.e1 x1.c2 x1.vbm x1.xcore.ema @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xcore.xq1e.qnpn13g2[ic] @q.x1.xcore.xq1f.qnpn13g2[ic] @q.x1.xcore.xq1g.qnpn13g2[ic] @q.x1.xcore.xq1h.qnpn13g2[ic] @q.x1.xcore.xq1i.qnpn13g2[ic] @q.x1.xcore.xq1j.qnpn13g2[ic]
-tran 1n 1000n
-let last = length(v(vddl)) - 1
-let ic_pair_wave = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q.x1.xcore.xq1c.qnpn13g2[ic] + @q.x1.xcore.xq1d.qnpn13g2[ic] + @q.x1.xcore.xq1e.qnpn13g2[ic] + @q.x1.xcore.xq1f.qnpn13g2[ic] + @q.x1.xcore.xq1g.qnpn13g2[ic] + @q.x1.xcore.xq1h.qnpn13g2[ic] + @q.x1.xcore.xq1i.qnpn13g2[ic] + @q.x1.xcore.xq1j.qnpn13g2[ic]
-let ic_pair = ic_pair_wave[last]
+* operating point on the final code
+save all @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xcore.xq1e.qnpn13g2[ic] @q.x1.xcore.xq1f.qnpn13g2[ic] @q.x1.xcore.xq1g.qnpn13g2[ic] @q.x1.xcore.xq1h.qnpn13g2[ic] @q.x1.xcore.xq1i.qnpn13g2[ic] @q.x1.xcore.xq1j.qnpn13g2[ic]
+op
+let ic_pair = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q.x1.xcore.xq1c.qnpn13g2[ic] + @q.x1.xcore.xq1d.qnpn13g2[ic] + @q.x1.xcore.xq1e.qnpn13g2[ic] + @q.x1.xcore.xq1f.qnpn13g2[ic] + @q.x1.xcore.xq1g.qnpn13g2[ic] + @q.x1.xcore.xq1h.qnpn13g2[ic] + @q.x1.xcore.xq1i.qnpn13g2[ic] + @q.x1.xcore.xq1j.qnpn13g2[ic]
 let ic_error = 100*(ic_pair/(100*50u) - 1)
-let vce_q1 = v(x1.xcore.mid)[last] - v(x1.e1)[last]
-let vce_q2 = v(x1.c2)[last] - v(x1.xcore.mid)[last]
-let vce_qm = v(x1.vbm)[last] - v(x1.xcore.ema)[last]
+let vce_q1 = v(x1.xcore.mid) - v(x1.e1)
+let vce_q2 = v(x1.c2) - v(x1.xcore.mid)
+let vce_qm = v(x1.vbm) - v(x1.xcore.ema)
 let vce_max = vce_q1
 if vce_q2 gt vce_max
   let vce_max = vce_q2
@@ -89,22 +93,9 @@ let ic_pair_ma = 1000*ic_pair
 echo "ic_pair_ma = $&ic_pair_ma"
 echo "ic_error_pct = $&ic_error"
 echo "vce_max_v = $&vce_max"
-destroy all
 
-* Find the small-signal operating points by ngspice's transient operating point with a
-* 500 ns supply ramp, because Newton from all nodes at zero drives the self-heated HBTs
-* out of their thermal range. Steps under 3 ns leave the HBT small-signal state 2 dB off
-* after the ramp, and 5 ns steps failed on one mismatch sample, so the step is 4 ns.
-option noopiter
-option gminsteps=0
-option srcsteps=0
-optran 0 0 0 4n 1u 500n
-
-* S-parameters on a 0.1 GHz grid, 0.1 to 40 GHz. Hold the sources at their final values,
-* and reset before each run, because a small-signal run straight after a ramped operating
-* point starts from sources left at zero.
-alterparam ramp_from=1
-alterparam strobe_at=1
+* S-parameters on a 0.1 GHz grid, 0.1 to 40 GHz. Reset first, because a small-signal run
+* straight after a ramped operating point starts from sources left at zero.
 reset
 sp lin 400 0.1G 40G
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1

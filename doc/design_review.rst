@@ -24,7 +24,8 @@ otherwise, and "not yet run" means exactly that.
      - The comparator checks the pair's own collector current across Rs (40 ohm) against
        iref across Rr (4 kohm), both built from one rppd unit. The replica still sets the
        bias.
-     - ``ic_accuracy`` row (rf, 16 seeds at every corner in ``signoff run``). The
+     - ``ic_accuracy`` row (rf, 16 seeds at every corner in ``signoff run``). 62 of 64
+       seeds lie within -1.35 and +0.73 %, two give no figure (signoff/pending). The
        100-seed run at tt outside CI is not yet run.
    * - 2
      - In power-down the collectors stay at vcc through Lc while the bases are grounded, so
@@ -53,7 +54,7 @@ otherwise, and "not yet run" means exactly that.
      - serious
      - Each rf bit is an operating point and a 5 ns strobe transient. The system tone is
        gated to 5 ns.
-     - CPU time at tt: rf 138 s, system 217 s. The whole ``signoff run`` took 32 minutes on 8 cores. The ss_cold timing is not yet run.
+     - CPU time at tt: rf 132 s, system 217 s. The whole ``signoff run`` took 32 minutes on 8 cores. The ss_cold timing is not yet run.
    * - 6
      - With vddl first the search can run on a dead comparator. With vcc first the level
        shifters can enable the amplifier at any code.
