@@ -59,8 +59,14 @@ The same run gives these figures at the other corners (schematic, rf and system 
 | Noise figure, greatest (dB) | 2.70 | 3.91 | 2.05 |
 | S11, greatest (dB) | -10.20 | -7.71 | -7.03 |
 | Final code | 249 | 317 | 179 |
+| Gain of a 13 GHz tone, system (dB) | 19.02 | 16.84 | 20.42 |
+| Calibration time (us) | 1.605 | 1.605 | 1.605 |
+| Collector current after the clocked search (%) | -0.08 | +0.18 | -0.33 |
+| Wake-up error (%) | +0.02 | +0.22 | -0.97 |
+| Wake-up error with vcc moved to the other end of its range (%) | +2.17 | +0.90 | -3.39 |
+| Largest collector-emitter voltage over the system run, a transient at wake-up (V) | 1.89 | 1.61 | 1.83 |
 
-The margins are thin on S11 at ff_cold and on the noise figure at ss_hot.
+The margins are thin on S11 at ff_cold and on the noise figure at ss_hot. The last row is a peak of a few nanoseconds at each wake-up, while the cascode's base is still low, and is not the DC collector-emitter voltage that the specification limits (1.07 V at tt, rf).
 
 The 16 mismatch seeds at tt put the collector current within -0.65 and +0.44 % of target (mean -0.08 %, standard deviation 0.25 %) on codes 221 to 301. Over all four corners 62 of 64 seeds lie within -1.35 and +0.73 %, and two seeds at ss_hot give no figure because ngspice does not find their operating point (signoff/pending).
 
