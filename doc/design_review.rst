@@ -54,7 +54,7 @@ otherwise, and "not yet run" means exactly that.
      - serious
      - Each rf bit is an operating point and a 5 ns strobe transient. The system tone is
        gated to 5 ns.
-     - CPU time at tt: rf 132 s, system 217 s. The whole ``signoff run`` took 32 minutes on 8 cores. The ss_cold timing is not yet run.
+     - CPU time at tt: rf 132 s, system 217 s. The whole ``signoff run`` took 32 to 38 minutes on 8 cores. The ss_cold timing is not yet run.
    * - 6
      - With vddl first the search can run on a dead comparator. With vcc first the level
        shifters can enable the amplifier at any code.

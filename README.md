@@ -47,7 +47,7 @@ Every figure below comes from the schematic, at the typical corner (tt, 2.2 V, 2
 
 The power figure counts the transistor circuit and the kit buffers that stand for the logic's output drivers. The calibration logic itself runs in Icarus through d_cosim and draws no current in the simulation.
 
-One rf run takes 132 s of CPU time and one system run 217 s at tt (8-core machine, one thread a run). The whole `signoff run` took 32 minutes on 8 cores.
+One rf run takes 132 s of CPU time and one system run 217 s at tt (8-core machine, one thread a run). The whole `signoff run` took 32 to 38 minutes on 8 cores, over the 30 minutes that CI aims at.
 
 The small-signal figures of the rf bench move by up to 0.3 dB between runs on the same collector current, depending on the time step of ngspice's transient operating point that precedes them (doc/failures.md, Simulation). With the HBT self-heating switched off, every step size and a plain Newton operating point give the same S21, so the spread is taken as a simulation artifact and not as a property of the design.
 
