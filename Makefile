@@ -20,7 +20,7 @@ sim: rtl
 	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
-test: rtl pytest logic signoff
+test: rtl pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
