@@ -134,8 +134,7 @@ meas tran ic_wake1 find ic_pair at=3961n
 meas tran ic_wake2 find ic_pair at=4459n
 meas tran ic_wake3 find ic_pair at=4961n
 
-* largest collector-emitter voltage over the run, and in the third wake-up alone
-meas tran vce2_wake3 max vce_q2 from=4.8u to=5u
+* largest collector-emitter voltage over the run
 meas tran vce1_run max vce_q1 from=0 to=5u
 meas tran vce2_run max vce_q2 from=0 to=5u
 meas tran vcem_run max vce_qm from=0 to=5u
