@@ -95,7 +95,7 @@ echo "ic_error_pct = $&ic_error"
 echo "vce_max_v = $&vce_max"
 
 * S-parameters on a 0.1 GHz grid, 0.1 to 40 GHz. Reset first, because a small-signal run
-* straight after a ramped operating point starts from sources left at zero.
+* straight after a ramped operating point settled on a state with the amplifier unbiased.
 reset
 sp lin 400 0.1G 40G
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1

@@ -36,5 +36,5 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 
 - **Operating point.** From all nodes at zero, Newton drives the self-heated HBTs out of their thermal range (ngspice reports NaN in the temperature limiting function), and gmin stepping can settle on a state where the amplifier is off. Without self-heating the same circuit converges by source stepping. The rf bench first found every operating point by ngspice's transient operating point with a 500 ns supply ramp.
 - **Transient operating point failing on a sample.** With 5 ns ramp steps the transient operating point stops with 'timestep too small' on two of 64 mismatch runs (ss_hot samples 11 and 12, trial code 384), while 3, 4 and 10 ns steps pass on the same deck. Running each search bit as an ordinary ramped transient instead, with 4 ns steps for the small-signal runs, passed those samples but put the small-signal runs at ss_cold on a state with S21 of 1.7 dB. That change was taken back, and the two runs stay open in signoff/pending.
-- **Sources left at zero.** A small-signal run straight after a ramped operating point started from sources left at zero and returned S21 of -39 dB. The rf bench resets the circuit before each small-signal run.
+- **Unbiased small-signal state.** A small-signal run straight after a ramped operating point found its own operating point by gmin stepping on a state with the pair's collector current near zero, and returned S21 of -39 dB. The cause inside ngspice was not found. The rf bench resets the circuit before each small-signal run.
 - **Step size of the ramp.** With ramp steps of 0.5 and 1 ns the S-parameters after the ramp came out 2 to 3 dB lower than with 3 to 10 ns steps, on the same collector current. Without self-heating every step size and a plain Newton operating point agree to the last digit, so the small steps are taken as wrong. The spread between 3, 5 and 10 ns steps is 0.08 dB of S21, and runs on the same collector current have given S21 from 17.60 to 17.86 dB at tt.
