@@ -1,6 +1,8 @@
 * DAC and reference, static figures
 .include $ROOT/cells/dac.sp
 .include $ROOT/cells/dac_bias.sp
+.include $ROOT/cells/level_up.sp
+.include sg13g2_stdcell.spice
 
 * level shifter output stage
 .subckt drive in out vcc gnd
@@ -11,14 +13,17 @@ xn out in gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1
 * supplies, stepped to 2.1 V and 2.3 V at the end
 vvcc vcc 0 pwl(0 {vdd} 1370n {vdd} 1380n 2.1 1670n 2.1 1680n 2.3)
 vsup vcc vcca 0
+vddl vddl 0 {vddl}
 
-* enable once, then hold each code for 150 ns
+* enable once through the level shifter, then hold each code for 150 ns
 * Every figure is read from a settled transient, because the operating point
 * of the self-biased reference with the HBT load can converge to a wrong
 * state without an error.
-vin_en enin 0 pwl(0 0 20n 0 20.2n {vdd})
-xden1 enin enb vcc 0 drive
-xden2 enb en vcc 0 drive
+ven en_s 0 pwl(0 0 20n 0 20.1n {vddl})
+xben en_a en_s vddl 0 sg13g2_buf_1
+xlu en_a en enb vddl vcc 0 level_up
+xwen en 0 cparasitic c=40f
+xwenb enb 0 cparasitic c=40f
 vin0 c0 0 pwl(0 0 470n 0 470.2n {vdd} 620n {vdd} 620.2n 0 770n 0 770.2n {vdd} 920n {vdd} 920.2n 0 1220n 0 1220.2n {vdd} 1370n {vdd} 1370.2n 0)
 vin1 c1 0 pwl(0 0 470n 0 470.2n {vdd} 620n {vdd} 620.2n 0 920n 0 920.2n {vdd} 1070n {vdd} 1070.2n 0 1220n 0 1220.2n {vdd} 1370n {vdd} 1370.2n 0)
 vin2 c2 0 pwl(0 0 470n 0 470.2n {vdd} 620n {vdd} 620.2n 0 1220n 0 1220.2n {vdd} 1370n {vdd} 1370.2n 0)
@@ -43,14 +48,19 @@ xbias pbias en enb vcca 0 dac_bias
 xdac out pbias nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 vcca 0 dac
 vidac out vbm 0
 
-* replica load with its power-down switch
-xqm1 vbm qb 0 0 npn13G2 Nx=1
-xqm2 vbm qb 0 0 npn13G2 Nx=1
-xqm3 vbm qb 0 0 npn13G2 Nx=1
-xqm4 vbm qb 0 0 npn13G2 Nx=1
-xrm vbm qb 0 rppd w=1u l=9.45u
-xcm vbm 0 cap_cmim w=36.5u l=36.5u
-xpd vbm enb 0 0 sg13_hv_nmos w=2u l=0.5u ng=1
+* replica load, copied from the core with its bypass and pull-down
+xqma vbm bm ema 0 npn13G2 Nx=1
+xqmb vbm bm emb 0 npn13G2 Nx=1
+xqmc vbm bm emc 0 npn13G2 Nx=1
+xqmd vbm bm emd 0 npn13G2 Nx=1
+xrema ema 0 0 rppd w=1u l=1.45u
+xremb emb 0 0 rppd w=1u l=1.45u
+xremc emc 0 0 rppd w=1u l=1.45u
+xremd emd 0 0 rppd w=1u l=1.45u
+xrm vbm bm 0 rppd w=0.5u l=48u
+xcbm vbm 0 cap_cmim w=36.5u l=36.5u
+xmbm vbm enb 0 0 sg13_hv_nmos w=2u l=0.45u
+xwvbm vbm 0 cparasitic c=20f
 
 .control
 set num_threads=1

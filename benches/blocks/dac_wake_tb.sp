@@ -1,6 +1,8 @@
 * DAC and reference, wake-up and code step
 .include $ROOT/cells/dac.sp
 .include $ROOT/cells/dac_bias.sp
+.include $ROOT/cells/level_up.sp
+.include sg13g2_stdcell.spice
 
 * level shifter output stage
 .subckt drive in out vcc gnd
@@ -11,13 +13,16 @@ xn out in gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1
 * supplies
 vvcc vcc 0 {vdd}
 vsup vcc vcca 0
+vddl vddl 0 {vddl}
 
-* enable twice, code 256 steps to 255 and back in between
-vin_en enin 0 pwl(0 0 20n 0 20.2n {vdd} 800n {vdd} 800.2n 0 1000n 0 1000.2n {vdd})
+* enable twice through the level shifter, code 256 steps to 255 and back in between
+ven en_s 0 pwl(0 0 20n 0 20.1n {vddl} 800n {vddl} 800.1n 0 1000n 0 1000.1n {vddl})
 vlow clo 0 pwl(0 0 400n 0 400.2n {vdd} 600n {vdd} 600.2n 0)
 vhigh chi 0 pwl(0 {vdd} 400n {vdd} 400.2n 0 600n 0 600.2n {vdd})
-xden1 enin enb vcc 0 drive
-xden2 enb en vcc 0 drive
+xben en_a en_s vddl 0 sg13g2_buf_1
+xlu en_a en enb vddl vcc 0 level_up
+xwen en 0 cparasitic c=40f
+xwenb enb 0 cparasitic c=40f
 xd0 clo nb0 vcc 0 drive
 xd1 clo nb1 vcc 0 drive
 xd2 clo nb2 vcc 0 drive
@@ -33,14 +38,19 @@ xbias pbias en enb vcca 0 dac_bias
 xdac out pbias nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 vcca 0 dac
 vidac out vbm 0
 
-* replica load with its power-down switch
-xqm1 vbm qb 0 0 npn13G2 Nx=1
-xqm2 vbm qb 0 0 npn13G2 Nx=1
-xqm3 vbm qb 0 0 npn13G2 Nx=1
-xqm4 vbm qb 0 0 npn13G2 Nx=1
-xrm vbm qb 0 rppd w=1u l=9.45u
-xcm vbm 0 cap_cmim w=36.5u l=36.5u
-xpd vbm enb 0 0 sg13_hv_nmos w=2u l=0.5u ng=1
+* replica load, copied from the core with its bypass and pull-down
+xqma vbm bm ema 0 npn13G2 Nx=1
+xqmb vbm bm emb 0 npn13G2 Nx=1
+xqmc vbm bm emc 0 npn13G2 Nx=1
+xqmd vbm bm emd 0 npn13G2 Nx=1
+xrema ema 0 0 rppd w=1u l=1.45u
+xremb emb 0 0 rppd w=1u l=1.45u
+xremc emc 0 0 rppd w=1u l=1.45u
+xremd emd 0 0 rppd w=1u l=1.45u
+xrm vbm bm 0 rppd w=0.5u l=48u
+xcbm vbm 0 cap_cmim w=36.5u l=36.5u
+xmbm vbm enb 0 0 sg13_hv_nmos w=2u l=0.45u
+xwvbm vbm 0 cparasitic c=20f
 
 .control
 set num_threads=1
@@ -65,11 +75,15 @@ let ierr = abs(idac/ifinal - 1)
 let perr = abs(v(pbias)/pfinal - 1)
 meas tran tp_first when perr=0.01 cross=last from=20n to=390n
 meas tran ti_first when ierr=0.01 cross=last from=20n to=390n
+meas tran ti2_first when ierr=0.02 cross=last from=20n to=390n
 meas tran ti5_first when ierr=0.05 cross=last from=20n to=390n
+meas tran ipeak_first max idac from=20n to=390n
 let wake_pbias_ns = (tp_first - 20n)*1e9
 let wake_i_ns = (ti_first - 20n)*1e9
+let wake_i2_ns = (ti2_first - 20n)*1e9
 let wake_i5_ns = (ti5_first - 20n)*1e9
-print ifinal pfinal wake_pbias_ns wake_i_ns wake_i5_ns
+let wake_peak_pct = 100*(ipeak_first/ifinal - 1)
+print ifinal pfinal wake_pbias_ns wake_i_ns wake_i2_ns wake_i5_ns wake_peak_pct
 
 * code step 256 to 255 and back
 meas tran i255 avg idac from=550n to=590n
