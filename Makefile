@@ -7,12 +7,23 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 BENCHES := rf system powerdown
 
-.PHONY: all rtl sim test pytest logic signoff blocks clean
+.PHONY: all rtl layout sim test pytest logic signoff blocks clean
 
 all: rtl sim
 
 rtl:
 	bash scripts/build_rtl.sh
+
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUTS); do \
+	  echo "== drawing $$cell"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { echo "no build/layout/$$cell.gds"; exit 1; }; \
+	done
 
 sim: rtl
 	@for bench in $(BENCHES); do \
