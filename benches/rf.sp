@@ -2,7 +2,7 @@ Dewbeam rf bench
 .include cells/dewbeam.sp
 .include sg13g2_stdcell.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=1
 
 * supplies
 vcc vcc 0 dc {vdd}
@@ -39,8 +39,8 @@ xb8 code8 c8_s vddl 0 sg13g2_buf_1
 xlcmp cmp_l cmp vddl 0 sg13g2_buf_1
 xlack ack_l en_ack vddl 0 sg13g2_buf_1
 
-* ports
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+* ports, port 1 with a 13 GHz tone that is raised only for the transient check
+vp1 rfin 0 dc 0 ac 1 sin(0 0 13G 0 0) portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 code8 cmp en_ack vcc vddl 0 dewbeam
@@ -48,55 +48,65 @@ x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 c
 .control
 set num_threads=1
 
-* Find every operating point by ramping the supplies over 500 ns, because Newton from all
-* nodes at zero drives the self-heated HBTs out of their thermal range. Steps under 3 ns
-* leave the HBT small-signal state 2 dB off after the ramp, so the step stays at 5 ns.
-option noopiter
-option gminsteps=0
-option srcsteps=0
-optran 0 0 0 5n 1u 500n
-* search, one operating point and a strobe transient a bit
+* Find every operating point by the transient op, because Newton, gmin and source stepping
+* all fail on the whole circuit. Ahead of a transient the ramp takes 10 ns steps, and a
+* two-step gmin ladder runs and fails first: it leaves the shunt conductance on every node,
+* without which the transient op does not converge there. Ahead of op, .sp and .noise the
+* ramp takes 40 ns steps: ngspice hands the last time step's device state to the small-signal
+* runs, and its HBT conductances carry that step's charge terms (C/h), which moved S21 by up
+* to 3 dB with 1 to 5 ns steps. No reset is used, because it drops these options.
+option noopiter gminsteps=2 srcsteps=0 keepopinfo
+alias optransient optran 1 0 0 10n 1u 500n
+alias opsmall optran 1 0 0 50n 2u 1u
+
+* search, one operating point and a strobe transient a bit, from code 256
+optransient
 let code = 0
 foreach bit 8 7 6 5 4 3 2 1 0
-  alterparam b$bit=1
-  reset
+  if $bit lt 8
+    alter @vc$bit[dc] = $logic_high
+  end
   save cmp vddl
-  tran 10p 5n
+  tran 50p 5n
+  let vddl_level = v(vddl)[0]
+  set logic_high = "$&vddl_level"
   let decision = v(cmp)[length(v(cmp)) - 1] gt v(vddl)[0]/2
   if decision
     setplot const
     let code = code + 2^$bit
   else
-    alterparam b$bit=0
+    alter @vc$bit[dc] = 0
   end
   destroy all
 end
-reset
 echo "code = $&code"
 
 * operating point on the final code
-save all @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xcore.xq1e.qnpn13g2[ic] @q.x1.xcore.xq1f.qnpn13g2[ic] @q.x1.xcore.xq1g.qnpn13g2[ic] @q.x1.xcore.xq1h.qnpn13g2[ic] @q.x1.xcore.xq1i.qnpn13g2[ic] @q.x1.xcore.xq1j.qnpn13g2[ic]
+* The pair current is the emitter coil's current less the base coil's, because an extracted
+* core merges the ten pair units into one device.
+opsmall
+save all
 op
-let ic_pair = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q.x1.xcore.xq1c.qnpn13g2[ic] + @q.x1.xcore.xq1d.qnpn13g2[ic] + @q.x1.xcore.xq1e.qnpn13g2[ic] + @q.x1.xcore.xq1f.qnpn13g2[ic] + @q.x1.xcore.xq1g.qnpn13g2[ic] + @q.x1.xcore.xq1h.qnpn13g2[ic] + @q.x1.xcore.xq1i.qnpn13g2[ic] + @q.x1.xcore.xq1j.qnpn13g2[ic]
+let ic_pair = i(l.x1.xle.l1) - i(l.x1.xlb.l1)
 let ic_error = 100*(ic_pair/(100*50u) - 1)
 let vce_q1 = v(x1.xcore.mid) - v(x1.e1)
 let vce_q2 = v(x1.c2) - v(x1.xcore.mid)
 let vce_qm = v(x1.vbm) - v(x1.xcore.ema)
-let vce_max = vce_q1
-if vce_q2 gt vce_max
-  let vce_max = vce_q2
-end
-if vce_qm gt vce_max
-  let vce_max = vce_qm
-end
+let vce_max = max(vce_q1, max(vce_q2, vce_qm))
 let ic_pair_ma = 1000*ic_pair
 echo "ic_pair_ma = $&ic_pair_ma"
 echo "ic_error_pct = $&ic_error"
 echo "vce_max_v = $&vce_max"
 
-* S-parameters on a 0.1 GHz grid, 0.1 to 40 GHz. Reset first, because a small-signal run
-* straight after a ramped operating point settled on a state with the amplifier unbiased.
-reset
+* operating-point reference for the small-signal runs
+let sense_op = v(vcc) - v(x1.vsense)
+let base_op = v(x1.b1)
+set sense_ref = "$&sense_op"
+set base_ref = "$&base_op"
+destroy all
+
+* S-parameters on a 0.1 GHz grid, 0.1 to 40 GHz
+save all
 sp lin 400 0.1G 40G
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
@@ -110,16 +120,47 @@ let s11_band = db(s_1_1)*band - 1000*(1 - band)
 let s21_min = vecmin(s21_band)
 let s11_max = vecmax(s11_band)
 let band_points = mean(band)*length(band)
+let at_13g = abs(frequency - 13e9) lt 1e6
+let s21_13g = vecmax(db(s_2_1)*at_13g - 1000*(1 - at_13g))
 echo "band_points = $&band_points"
 echo "s21_min_db = $&s21_min"
 echo "s11_max_db = $&s11_max"
+echo "s21_13g_db = $&s21_13g"
+set s21_13g_ref = "$&s21_13g"
+
+* check the operating point that .sp found for itself
+setplot previous
+echo "sp operating point from plot $curplotname"
+let sp_shift = 1000*max(abs(v(vcc) - v(x1.vsense) - $sense_ref), abs(v(x1.b1) - $base_ref))
+set sp_shift = "$&sp_shift"
+destroy all
 
 * noise figure against a 290 K source
-reset
 noise v(rfout) vp1 lin 21 12G 14G
 setplot previous
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max = vecmax(nf)
 echo "nf_max_db = $&nf_max"
+setplot previous
+echo "noise operating point from plot $curplotname"
+let noise_shift = 1000*max(abs(v(vcc) - v(x1.vsense) - $sense_ref), abs(v(x1.b1) - $base_ref))
+set noise_shift = "$&noise_shift"
+destroy all
+
+* 13 GHz tone, 5 mV at the port's open-circuit voltage, amplitude over the last 0.5 ns
+optransient
+alter @vp1[sin] = [ 0 5m 13G 0 0 ]
+save v(rfout)
+tran 2p 2.5n 0 2p
+meas tran tone_high max v(rfout) from=2n to=2.5n
+meas tran tone_low min v(rfout) from=2n to=2.5n
+let tone_gain = 20*log10((tone_high - tone_low)/5m)
+let tone_error = tone_gain - $s21_13g_ref
+echo "tone_gain_db = $&tone_gain"
+echo "tone_error_db = $&tone_error"
+
+* largest shift of the small-signal operating points from the search's own, in mV
+let op_shift = max($sp_shift, $noise_shift)
+echo "op_shift_mv = $&op_shift"
 .endc
 .end
