@@ -2,7 +2,7 @@ Dewbeam rf bench
 .include cells/dewbeam.sp
 .include sg13g2_stdcell.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=1
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0
 
 * supplies
 vcc vcc 0 dc {vdd}
@@ -54,8 +54,10 @@ set num_threads=1
 * without which the transient op does not converge there. Ahead of op, .sp and .noise the
 * ramp takes 40 ns steps: ngspice hands the last time step's device state to the small-signal
 * runs, and its HBT conductances carry that step's charge terms (C/h), which moved S21 by up
-* to 3 dB with 1 to 5 ns steps. No reset is used, because it drops these options.
-option noopiter gminsteps=2 srcsteps=0 keepopinfo
+* to 3 dB with 1 to 5 ns steps. Every analysis follows a reset, because after a transient op
+* ngspice leaves its sources scaled to zero, and the next operating point then settles on an
+* unpowered circuit. A reset drops the options, so each one is followed by them.
+alias opset option noopiter gminsteps=2 srcsteps=0 keepopinfo
 alias optransient optran 1 0 0 10n 1u 500n
 alias opsmall optran 1 0 0 50n 2u 1u
 
@@ -63,25 +65,25 @@ alias opsmall optran 1 0 0 50n 2u 1u
 optransient
 let code = 0
 foreach bit 8 7 6 5 4 3 2 1 0
-  if $bit lt 8
-    alter @vc$bit[dc] = $logic_high
-  end
+  alterparam b$bit=1
+  reset
+  opset
   save cmp vddl
   tran 50p 5n
-  let vddl_level = v(vddl)[0]
-  set logic_high = "$&vddl_level"
   let decision = v(cmp)[length(v(cmp)) - 1] gt v(vddl)[0]/2
   if decision
     setplot const
     let code = code + 2^$bit
   else
-    alter @vc$bit[dc] = 0
+    alterparam b$bit=0
   end
   destroy all
 end
 echo "code = $&code"
 
 * operating point on the final code
+reset
+opset
 * The pair current is the emitter coil's current less the base coil's, because an extracted
 * core merges the ten pair units into one device.
 opsmall
@@ -106,6 +108,8 @@ set base_ref = "$&base_op"
 destroy all
 
 * S-parameters on a 0.1 GHz grid, 0.1 to 40 GHz
+reset
+opset
 save all
 sp lin 400 0.1G 40G
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
@@ -136,6 +140,8 @@ set sp_shift = "$&sp_shift"
 destroy all
 
 * noise figure against a 290 K source
+reset
+opset
 noise v(rfout) vp1 lin 21 12G 14G
 setplot previous
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
@@ -148,6 +154,8 @@ set noise_shift = "$&noise_shift"
 destroy all
 
 * 13 GHz tone, 5 mV at the port's open-circuit voltage, amplitude over the last 0.5 ns
+reset
+opset
 optransient
 alter @vp1[sin] = [ 0 5m 13G 0 0 ]
 save v(rfout)

@@ -22,7 +22,12 @@ xld_ack ena en_ack vcc vddl gnd level_down
 xdb pbias ena enb vcc gnd dac_bias
 xdac vbm pbias nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 vcc gnd dac
 xcb vb2 enb vcc gnd cascode_bias
-xsn vsense vref vcc_core iref ena vcc gnd sense
+xsn vsense vref vcc_core iref ena vcc_sense gnd sense
+
+* feed to the sense block, 5 mA
+* Rs and Rr both start at vcc_sense, so the feed's drop reaches the comparator's two inputs
+* alike, and no wire of the feed lies in series with Rs alone.
+xrfeed vcc vcc_sense Rparasitic r=0.3
 xcmp vsense vref strobe_h ena cmp_h vcc gnd comparator
 
 * replica node bypass and pull-down
@@ -33,15 +38,22 @@ xmbm vbm enb gnd gnd sg13_hv_nmos w=2u l=0.45u
 xrch vbm bnode gnd rsil w=0.5u l=183u
 
 * input network, Lb and Le tune the pair to 50 ohm at 13 GHz
+* Le is set for the least S11 over the band at ss_hot and ff_cold together, whose fT pull the
+* input resistance in opposite directions.
 xcin rfin bnode cap_cmim w=36.5u l=36.5u
-xlb bnode b1 coil l=1.75n
-xle e1 gnd coil l=80p
+xlb bnode bl coil l=1.4n
+xle el gnd coil l=92p
+
+* base and emitter buses of the pair on top metal, 0.43 and 0.16 ohm drawn
+* The core's extraction brings back their capacitance only.
+xrb1 bl b1 Rparasitic r=0.5
+xre1 e1 el Rparasitic r=0.2
 
 * amplifier
 xcore b1 e1 c2 vb2 vbm gnd lna_core
 
 * load, 150 ohm across Lc lowers the tank Q for stability
-xlc vcc_core c2 coil l=1n
+xlc vcc_core c2 coil l=0.75n
 xrp vcc_core c2 gnd rppd w=2u l=0.9u
 xcout c2 rfout cap_cmim w=14.1u l=14.1u
 
