@@ -45,10 +45,13 @@ signoff: rtl
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-blocks:
-	@for deck in benches/blocks/*.sp; do \
+BLOCK_BENCHES := comparator comparator_offset level level_power dac dac_wake dac_compliance cosim bias
+
+blocks: rtl
+	@for bench in $(BLOCK_BENCHES); do \
 	  for corner in tt ss_cold ss_hot ff_cold; do \
-	    $(PYTHON) scripts/blocksim.py $$deck --corner $$corner > /dev/null || echo "FAILED $$deck $$corner"; \
+	    echo "== $$bench at $$corner"; \
+	    $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
 
