@@ -142,7 +142,18 @@ destroy all
 * noise figure against a 290 K source
 reset
 opset
-noise v(rfout) vp1 lin 21 12G 14G
+noise v(rfout) vp1 lin 21 12G 14G 1
+
+* shares of the band's output noise from the coils' loss and the pair's buses, in percent
+let noise_power = onoise_total^2
+let noise_lb_pct = 100*onoise_total_r.x1.xlb.r1^2/noise_power
+let noise_le_pct = 100*onoise_total_r.x1.xle.r1^2/noise_power
+let noise_lc_pct = 100*onoise_total_r.x1.xlc.r1^2/noise_power
+let noise_bus_pct = 100*(onoise_total_r.x1.xrb1.r1^2 + onoise_total_r.x1.xre1.r1^2)/noise_power
+echo "noise_lb_pct = $&noise_lb_pct"
+echo "noise_le_pct = $&noise_le_pct"
+echo "noise_lc_pct = $&noise_lc_pct"
+echo "noise_bus_pct = $&noise_bus_pct"
 setplot previous
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max = vecmax(nf)
