@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 BENCHES := rf system powerdown
 
-.PHONY: all rtl layout sim test pytest logic signoff blocks clean
+.PHONY: all rtl layout sim test pytest logic signoff blocks crossings mismatch clean
 
 all: rtl sim
 
@@ -54,6 +54,26 @@ blocks: rtl
 	    $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+CROSSING_BENCHES := comparator level level_power dac_wake bias rf
+
+# Slow and cold at the top of vcc, and fast and hot at the bottom, each with vddl low
+crossings: rtl
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench, slow and cold, vcc 2.3 V, vddl 1.08 V"; \
+	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner ss_cold --at vdd=2.3 --at vddl=1.08 --samples 0 \
+	    --out build/crossings/$$bench.slow_cold > build/crossings/$$bench.slow_cold.log 2>&1; \
+	  tail -n 12 build/crossings/$$bench.slow_cold.log; \
+	  echo "== $$bench, fast and hot, vcc 2.1 V, vddl 1.08 V"; \
+	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner ff_cold --at temp=85 --at vdd=2.1 --at vddl=1.08 --samples 0 \
+	    --out build/crossings/$$bench.fast_hot > build/crossings/$$bench.fast_hot.log 2>&1; \
+	  tail -n 12 build/crossings/$$bench.fast_hot.log; \
+	done
+
+# 100 mismatch seeds of the calibrated current at the typical corner
+mismatch: rtl
+	$(SIGNOFF) sim signoff/dewbeam.toml rf --corner tt --samples 100 --out build/mismatch
 
 clean:
 	rm -rf build spec

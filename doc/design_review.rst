@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and
-the plan. A second reading of the plan added cases R1 to R6. Each finding below was worked
-through on the schematic, and the last column names the run or test that covers it. A
-figure in that column comes from the schematic at the typical corner unless it says
-otherwise, and "not yet run" means exactly that.
+the plan. A second reading of the plan added cases R1 to R6, and a review of the first
+whole circuit added C1 to C6. Each finding below was worked through in simulation, and the
+last column names the run or test that covers it. A figure in that column comes from the
+typical corner unless it says otherwise, says whether the core was the schematic or the
+extracted layout, and "not yet run" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +128,40 @@ otherwise, and "not yet run" means exactly that.
      - serious
      - The edge detector's previous-value register is held at 1 while en is low.
      - Logic bench case for cal pulsed in power-down, and the co-simulation block bench.
+   * - C1
+     - The rf bench printed the current of one operating point, while .sp and .noise found
+       their own. With the ramp step changed from 5 to 1 ns, S21 fell from 17.72 to
+       14.39 dB on the same code and current.
+     - serious
+     - ngspice leaves the device state of the transient operating point's last time step,
+       with its C/h terms, in the small-signal conductances. The small-signal runs now
+       take a ramp in 40 ns steps, the bench reads the operating points that .sp and .noise
+       used, and a 13 GHz transient tone is compared with S21 at 13 GHz. The design is
+       unchanged. The failure notes give the measurements.
+     - ``small_signal_op`` and ``tone_agreement`` rows (rf, every corner). Extracted core:
+       tone within 0.02 dB of S21 at tt and 0.03 dB at ss_hot, operating points within
+       0.0005 mV. Hand runs of the generated deck, code 255, extracted core: S21 at
+       13 GHz within 0.03 dB over six ramp settings. All 16 ss_hot mismatch samples give a
+       figure (current from -0.01 to +0.93 %).
+   * - C4
+     - At ss_hot 5 fF more at the pair's base failed S11 and 1.2 ohm in series failed the
+       noise figure. The top level carried no base load, and extraction of capacitance
+       alone brings no bus resistance back.
+     - serious
+     - The pair's base and emitter buses are drawn on top metal (0.43 and 0.16 ohm
+       estimated from the drawn widths), and the top level carries 0.5 and 0.2 ohm for
+       them. The input network is re-centred on the extracted core: Lb 1.4 nH, Le 92 pH,
+       Lc 0.75 nH. The plan's coil values change accordingly.
+     - ``s21``, ``nf`` and ``s11`` rows of the lna_core configuration and of the main
+       configuration, which both simulate the extracted core. Extracted core, rf bench:
+       S21 15.67, NF 2.34, S11 -14.44 dB at tt; 13.51, 3.21 and -9.35 dB at ss_hot.
+       Lb's loss is 28.8 % of the band's output noise at ss_hot (rf,
+       ``noise_lb_pct``).
+   * - C6
+     - 0.1 ohm of wiring in series with Rs moves the calibrated current by 0.25 %, and no
+       such resistance was modelled.
+     - moderate
+     - Rs and Rr start at one Kelvin point, vcc_sense, fed from vcc through an estimated
+       0.3 ohm. The feed's drop reaches both comparator inputs alike.
+     - ``ic_accuracy`` row (rf, 16 seeds at every corner). Extracted core: -0.04 % at tt.
+

@@ -34,7 +34,9 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 
 ## Simulation
 
-- **Operating point.** From all nodes at zero, Newton drives the self-heated HBTs out of their thermal range (ngspice reports NaN in the temperature limiting function), and gmin stepping can settle on a state where the amplifier is off. Without self-heating the same circuit converges by source stepping. The rf bench first found every operating point by ngspice's transient operating point with a 500 ns supply ramp.
-- **Transient operating point failing on a sample.** With 5 ns ramp steps the transient operating point stops with 'timestep too small' on two of 64 mismatch runs (ss_hot samples 11 and 12, trial code 384), while 3, 4 and 10 ns steps pass on the same deck. Running each search bit as an ordinary ramped transient instead, with 4 ns steps for the small-signal runs, passed those samples but put the small-signal runs at ss_cold on a state with S21 of 1.7 dB. That change was taken back, and the two runs stay open in signoff/pending.
-- **Unbiased small-signal state.** A small-signal run straight after a ramped operating point found its own operating point by gmin stepping on a state with the pair's collector current near zero, and returned S21 of -39 dB. The cause inside ngspice was not found. The rf bench resets the circuit before each small-signal run.
-- **Step size of the ramp.** With ramp steps of 0.5 and 1 ns the S-parameters after the ramp came out 2 to 3 dB lower than with 3 to 10 ns steps, on the same collector current. Without self-heating every step size and a plain Newton operating point agree to the last digit, so the small steps are taken as wrong. The spread between 3, 5 and 10 ns steps is 0.08 dB of S21, and runs on the same collector current have given S21 from 17.60 to 17.86 dB at tt.
+- **Operating point.** Newton from all nodes at zero sends the self-heated HBTs' thermal nodes to NaN, and Newton, dynamic and true gmin stepping and source stepping all fail on the whole circuit, with the HBT self-heating switched off too. The amplifier alone, the DAC with its reference and the core, and each other block converge on their own. Every operating point of the rf bench therefore comes from ngspice's transient operating point, a ramp of the supplies.
+- **Small-signal state after the transient operating point.** The first rf bench gave S21 of 17.72 dB with 5 ns ramp steps and 14.39 dB with 1 ns steps on the same code and collector current. The earlier note blamed the HBT self-heating, which was wrong: the same change moves S21 with self-heating off as well. The cause is in ngspice. Its transient operating point returns after the last accepted time step and leaves the device state of that step, and .sp and .noise take their small-signal conductances from it, with the step's charge terms (C/h) still in them. With the node voltages and collector currents equal to six digits, the pair unit's gpi read 2.85e-5 S after 5 ns steps and 5.20e-5 S after 1 ns steps (tt, code 256), and gmu 6.1e-7 S after 5 ns steps against 3.8e-8 S after 40 ns steps. Newton on the amplifier alone gives gpi of 3.6e-5 S at 0.69 mA (beta about 750), consistent with the long-step values. The small-signal runs now take their operating point from a ramp in 40 ns steps (longer steps do not converge). On the drawn core at tt with the code held at 255, six ramp settings from 20 to 52 ns steps and 1 to 2.1 us put S21 at 13 GHz within 0.03 dB and the noise figure within 0.002 dB of each other, and 40 against 20 ns steps agree within 0.011 dB (hand runs of the generated rf deck, extracted core). With the schematic core at code 251 the same two steps gave S21 0.08 to 0.09 dB apart. The bench reads the operating points that .sp and .noise used (ngspice's keepopinfo) against the search's own, and compares S21 at 13 GHz with the gain of a 13 GHz transient tone (rows small_signal_op and tone_agreement).
+- **Sources left at zero after a transient operating point.** After a transient whose operating point came from the ramp, the next analysis's operating point settled at once on a circuit with every source at zero, with no message (found when the search ran without a reset between trials). Every analysis of the rf bench follows a reset.
+- **Transient operating point inside a transient.** Inside tran, the ramp converges only after a gmin or source stepping attempt has run and failed first: the failed attempt leaves the shunt conductance on every node. With gmin and source stepping switched off, it stopped with 'timestep too small' at every step size tried. The rf bench runs a two-step gmin ladder first. This also ended the two ss_hot mismatch runs that gave no figure before: all 16 ss_hot samples give a figure now (rf, ss_hot, 16 samples).
+- **CPU time of the rf run.** The first rf run took 132 s at tt: every operating point tried Newton, both gmin methods and source stepping before the ramp. A 13 GHz tone left running on port 1 during the search made each 5 ns strobe transient take about 1300 time steps. The tone is now raised only for its own run, and the rf run takes 57 to 80 s at tt (8-core machine shared with other runs).
+- **Noise figure with per-device contributions.** A .noise run with one summary over its 21 points keeps a single row in its spectrum, so the band's largest noise figure read 2.94 instead of 3.21 dB at ss_hot. The bench asks for a summary at every point, which keeps the spectrum whole.
