@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 BENCHES := rf system powerdown
 
-.PHONY: all rtl layout sim test pytest logic signoff blocks crossings mismatch clean
+.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch supply-order clean
 
 all: rtl sim
 
@@ -25,13 +25,17 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "no build/layout/$$cell.gds"; exit 1; }; \
 	done
 
+extract: layout
+	$(SIGNOFF) extract signoff/dac.toml dac
+	$(PYTHON) scripts/merge_units.py build/extracted/dac.spice build/extracted/dac_merged.spice
+
 sim: rtl
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
-test: rtl pytest signoff
+test: rtl extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -69,6 +73,13 @@ crossings: rtl
 	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner ff_cold --at temp=85 --at vdd=2.1 --at vddl=1.08 --samples 0 \
 	    --out build/crossings/$$bench.fast_hot > build/crossings/$$bench.fast_hot.log 2>&1; \
 	  tail -n 12 build/crossings/$$bench.fast_hot.log; \
+	done
+
+# Each supply ramped 2 us after the other, whole circuit with its logic
+supply-order: rtl
+	@for bench in supply_vcc_first supply_vddl_first; do \
+	  echo "== $$bench at tt"; \
+	  $(SIGNOFF) sim benches/modes.toml $$bench --corner tt --samples 0 --out build/$$bench || exit 1; \
 	done
 
 # 100 mismatch seeds of the calibrated current at the typical corner

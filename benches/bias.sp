@@ -56,7 +56,7 @@ xwvbm vbm 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save vcc pbias ena enb en_s i(vidac)
+save vcc pbias ena enb en_s i(vidac) @n.xdb.xd.nsg13_hv_pmos[ids]
 
 * wake from power-down with vcc up, edge at 100 ns
 echo "bias: wake-up, en edge at 100 ns"
@@ -66,6 +66,8 @@ let edge_s = 100.05e-9
 meas tran dac_wake_ua avg idac from=1.05u to=1.1u
 meas tran dac_late_ua avg idac from=1.15u to=1.2u
 meas tran pbias_wake_v avg v(pbias) from=1.15u to=1.2u
+let follower = @n.xdb.xd.nsg13_hv_pmos[ids]*1e6
+meas tran follower_wake_ua avg follower from=1.15u to=1.2u
 let drift_pct = 100*(dac_late_ua/dac_wake_ua - 1)
 let werr = abs(idac/dac_late_ua - 1)
 meas tran settle_at when werr=0.02 cross=last from=100n to=1.2u
@@ -83,7 +85,7 @@ else
   echo "bias: the DAC current still moves 1 us after the edge, so no wake figures"
 end
 set wake_ua = "$&dac_wake_ua"
-set wake_pbias = "$&pbias_wake_v"
+set wake_follower = "$&follower_wake_ua"
 
 * ramp vcc slowly with en high
 echo "bias: vcc ramped over 20 us with en high"
@@ -104,28 +106,29 @@ else
 end
 
 * find the loop-gain operating point by a ramp, and check it against the settled wake
+* The ac analysis finds its own operating point, so the check reads the follower current that
+* the ac run itself used. A separate op before it left the ac run in the zero-current state.
 echo "bias: loop gain, injected at the sense gates"
 alterparam start=1
 reset
-optran 0 0 0 5n 2u 1u
-op
-let op_pbias_mv = 1000*(v(pbias) - $wake_pbias)
-let op_dac_ua = i(vidac)*1e6
-print op_pbias_mv op_dac_ua
-let op_settled = abs(op_pbias_mv) lt 2
-set op_settled = "$&op_settled"
+option gminsteps=2 srcsteps=0
+optran 1 0 0 10n 1u 500n
 alter @v.xdb.vloop[acmag]=1
 ac dec 40 10k 10g
+let op_follower_ua = @n.xdb.xd.nsg13_hv_pmos[ids]*1e6
+let op_follower_pct = 100*(op_follower_ua/$wake_follower - 1)
+print op_follower_ua op_follower_pct
 let loop = -v(pbias)/v(xdb.sense)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-meas ac unity_hz when loop_db=0 fall=1
-meas ac loop_phase find loop_deg at=unity_hz
-let phase_margin_deg = 180 + loop_phase
-meas ac dc_gain_db find loop_db at=10k
-let unity_mhz = unity_hz/1e6
-if $op_settled
+let dc_gain_db = loop_db[0]
+print dc_gain_db
+if abs(op_follower_pct) lt 0.5
   if dc_gain_db gt 20
+    meas ac unity_hz when loop_db=0 fall=1
+    meas ac loop_phase find loop_deg at=unity_hz
+    let phase_margin_deg = 180 + loop_phase
+    let unity_mhz = unity_hz/1e6
     print phase_margin_deg unity_mhz
   else
     echo "bias: no loop gain at the operating point, so no phase margin"

@@ -93,19 +93,14 @@ x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 c
 set num_threads=1
 save v(vcc) v(vddl) vcc#branch vddl#branch v(rst_n) v(done) v(err) v(en) v(rfout)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-+ v(x1.xcore.mid) v(x1.e1) v(x1.c2) v(x1.vbm) v(x1.xcore.ema)
-+ @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic]
-+ @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xcore.xq1e.qnpn13g2[ic] @q.x1.xcore.xq1f.qnpn13g2[ic]
-+ @q.x1.xcore.xq1g.qnpn13g2[ic] @q.x1.xcore.xq1h.qnpn13g2[ic] @q.x1.xcore.xq1i.qnpn13g2[ic]
-+ @q.x1.xcore.xq1j.qnpn13g2[ic]
++ v(x1.xcore.mid) v(x1.e1) v(x1.c2) v(x1.vbm) v(x1.xcore.ema) v(x1.vcc_core) v(x1.vb2) v(x1.ena)
++ l.x1.xle.l1#branch l.x1.xlb.l1#branch
 tran 100p 5u 0 1n
 rusage time
 
 * pair current and logic levels
-let ic_pair = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q.x1.xcore.xq1c.qnpn13g2[ic]
-+ + @q.x1.xcore.xq1d.qnpn13g2[ic] + @q.x1.xcore.xq1e.qnpn13g2[ic] + @q.x1.xcore.xq1f.qnpn13g2[ic]
-+ + @q.x1.xcore.xq1g.qnpn13g2[ic] + @q.x1.xcore.xq1h.qnpn13g2[ic] + @q.x1.xcore.xq1i.qnpn13g2[ic]
-+ + @q.x1.xcore.xq1j.qnpn13g2[ic]
+* The coil currents hold for the extracted core, whose devices are renumbered.
+let ic_pair = i(l.x1.xle.l1) - i(l.x1.xlb.l1)
 let logic_high = v(vddl)[length(v(vddl)) - 1]
 let rst_norm = v(rst_n)/logic_high
 let done_norm = v(done)/logic_high
@@ -139,6 +134,30 @@ meas tran vce1_run max vce_q1 from=0 to=5u
 meas tran vce2_run max vce_q2 from=0 to=5u
 meas tran vcem_run max vce_qm from=0 to=5u
 
+* settling after each wake-up, until the next en fall
+let en_norm = v(en)/logic_high
+meas tran t_on1 when en_norm=0.5 rise=2
+meas tran t_off1 when en_norm=0.5 fall=2
+meas tran t_on2 when en_norm=0.5 rise=3
+meas tran t_off2 when en_norm=0.5 fall=3
+meas tran t_on3 when en_norm=0.5 rise=4
+let t_off3 = time[length(time) - 1]
+let ic_out = abs(ic_pair/ic_cal - 1) gt 0.05
+let last_out = vecmax(ic_out*time*(time ge t_on1)*(time le t_off1))
+let settle1_ns = 1e9*(vecmin(time + (time le last_out)) - t_on1)
+let last_out = vecmax(ic_out*time*(time ge t_on2)*(time le t_off2))
+let settle2_ns = 1e9*(vecmin(time + (time le last_out)) - t_on2)
+let last_out = vecmax(ic_out*time*(time ge t_on3)*(time le t_off3))
+let settle3_ns = 1e9*(vecmin(time + (time le last_out)) - t_on3)
+let wake_settle_ns = settle1_ns
+if settle2_ns gt wake_settle_ns
+  let wake_settle_ns = settle2_ns
+end
+if settle3_ns gt wake_settle_ns
+  let wake_settle_ns = settle3_ns
+end
+echo "wake settling: $&settle1_ns, $&settle2_ns and $&settle3_ns ns"
+
 let cal_time_us = (t_done - t_release)*1e6
 let code = floor(code_read + 0.5)
 let power_mw = 1000*power_cal
@@ -171,5 +190,6 @@ echo "wake_before_edge_pct = $&wake2"
 echo "wake_error_pct = $&wake_error"
 echo "wake_supply_error_pct = $&wake_supply"
 echo "vce_run_max_v = $&vce_run"
+echo "wake_settle_ns = $&wake_settle_ns"
 .endc
 .end

@@ -64,11 +64,9 @@ xrout rfout gnd gnd rppd w=1u l=5.5u
 xccore vcc_core gnd cap_cmim w=73u l=73u
 
 * wire loads of blocks not drawn
-xwvbm vbm gnd cparasitic c=20f
 xwvb2 vb2 gnd cparasitic c=20f
 xwsn vsense gnd cparasitic c=40f
 xwrf vref gnd cparasitic c=40f
-xwpb pbias gnd cparasitic c=30f
 xwst strobe_h gnd cparasitic c=15f
 xwcm cmp_h gnd cparasitic c=15f
 xwen ena gnd cparasitic c=40f

@@ -35,7 +35,10 @@ xmdn hgate en gnd gnd sg13_hv_nmos w=1u l=0.45u
 xmh vcc_core hgate vsense vcc sg13_hv_pmos w=600u l=0.45u ng=60
 
 * vcc_core pull-down, empties the bypass in power-down
-xmpd vcc_core hgate gnd gnd sg13_hv_nmos w=4u l=0.45u
+* Strong enough to empty the 8.5 pF bypass within about 5 ns, ahead of vb2, so the cascode's
+* emitter never falls far below its collector at power-down. The header is 40 times stronger,
+* so the overlap at wake-up costs nothing.
+xmpd vcc_core hgate gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2
 
 * iref path switch
 xmi iref hgate vref vcc sg13_hv_pmos w=4u l=0.45u

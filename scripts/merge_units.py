@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Merge parallel MOS units of an extracted netlist"""
+
+import argparse
+import re
+import sys
+from collections import OrderedDict
+
+MOS_MODELS = {"sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos"}
+DIFFUSION = ("ad", "as", "pd", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnumk]?)", text)
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def parse_mos(line, number_of_line):
+    fields = line.split()
+    if len(fields) < 6:
+        raise NetlistError(f"line {number_of_line}: too few fields for a MOS instance")
+    name, drain, gate, source, bulk, model = fields[:6]
+    params = OrderedDict()
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"line {number_of_line}: parameter without a value: {item}")
+        key, value = item.split("=", 1)
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"line {number_of_line}: {name} has no {key}")
+    return name, drain, gate, source, bulk, model, params
+
+
+def merge(lines):
+    """Return the merged lines and the counts of units in and devices out."""
+    out = []
+    inside = False
+    groups = OrderedDict()
+    units = 0
+    dropped = 0
+    subcircuits = 0
+    for index, raw in enumerate(lines, start=1):
+        line = raw.rstrip("\n")
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            inside = True
+            subcircuits += 1
+            groups = OrderedDict()
+            out.append(line)
+            continue
+        if lower.startswith(".ends"):
+            if not inside:
+                raise NetlistError(f"line {index}: .ends without .subckt")
+            for number_of_group, (key, members) in enumerate(groups.items()):
+                drain, gate, source, bulk, model, fixed = key
+                count = sum(member["m"] for member in members)
+                averaged = {
+                    name: sum(member[name] * member["m"] for member in members) / count
+                    for name in DIFFUSION if name in members[0]
+                }
+                text = " ".join(f"{k}={v}" for k, v in fixed)
+                text += "".join(f" {name}={averaged[name]:.6g}" for name in DIFFUSION if name in averaged)
+                out.append(f"Xmerged{number_of_group} {drain} {gate} {source} {bulk} {model} {text} m={count}")
+            out.append(line)
+            inside = False
+            continue
+        fields = line.split()
+        if inside and fields and fields[0][0] in "Xx" and len(fields) >= 6 and fields[5].lower() in MOS_MODELS:
+            name, drain, gate, source, bulk, model, params = parse_mos(line, index)
+            multiplier = number(params.pop("m", "1"))
+            if multiplier != int(multiplier) or multiplier < 1:
+                raise NetlistError(f"line {index}: {name} has m={multiplier}")
+            units += int(multiplier)
+
+            # drop a dummy with every terminal on one net, as LVS does
+            if drain == gate == source == bulk:
+                dropped += int(multiplier)
+                continue
+
+            # order drain and source, with their diffusion values
+            values = {name_: number(params.pop(name_)) for name_ in DIFFUSION if name_ in params}
+            if source < drain:
+                drain, source = source, drain
+                values = {{"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k]: v for k, v in values.items()}
+            values["m"] = int(multiplier)
+            key = (drain, gate, source, bulk, model.lower(), tuple(params.items()))
+            members = groups.setdefault(key, [])
+            if members and set(members[0]) != set(values):
+                raise NetlistError(f"line {index}: {name} gives other diffusion parameters than its group")
+            members.append(values)
+            continue
+        out.append(line)
+    if inside:
+        raise NetlistError("netlist ends inside a .subckt")
+    if subcircuits == 0:
+        raise NetlistError("no .subckt in the netlist")
+    devices = sum(1 for line in out if line.startswith("Xmerged"))
+    return out, units, dropped, devices
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source")
+    parser.add_argument("target")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.source) as handle:
+            lines = handle.readlines()
+        print(f"merging parallel MOS units of {args.source}", flush=True)
+        merged, units, dropped, devices = merge(lines)
+    except (OSError, NetlistError) as error:
+        print(f"merge_units: {error}", file=sys.stderr)
+        return 1
+    with open(args.target, "w") as handle:
+        handle.write("* generated by scripts/merge_units.py from " + args.source + "\n")
+        handle.write("\n".join(merged) + "\n")
+    print(f"{units} units, {dropped} dummies dropped, {devices} devices written to {args.target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
