@@ -26,7 +26,7 @@ layout:
 	done
 
 extract: layout
-	$(SIGNOFF) extract signoff/dac.toml dac
+	$(SIGNOFF) extract layout/extract.toml dac
 	$(PYTHON) scripts/merge_units.py build/extracted/dac.spice build/extracted/dac_merged.spice
 
 sim: rtl

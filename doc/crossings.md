@@ -1,0 +1,38 @@
+# Crossings of the supply and temperature ranges
+
+Each block's shortest bench was run once at two crossings of the specification's ranges, outside CI, with `make crossings`. Both use the process of a nominal corner with the supply and temperature moved:
+
+| Crossing | Process and passives | Temperature | vcc | vddl |
+|---|---|---|---|---|
+| Slow and cold | ss, resistors, capacitors and HBTs wcs | -40 C | 2.3 V | 1.08 V |
+| Fast and hot | ff, resistors, capacitors and HBTs bcs | 85 C | 2.1 V | 1.08 V |
+
+The figures below come from those runs (`signoff sim` with `--at`, build/crossings). The rf bench simulates the extracted lna_core. The DAC was still the schematic in these runs, and the rest of the circuit is schematic throughout.
+
+## Results
+
+| Bench | Row or figure | Slow and cold | Fast and hot | Limit |
+|---|---|---|---|---|
+| comparator | wrong decisions | 0 | 0 | 0 |
+| comparator | kickback | 0.100 mV | 0.118 mV | 1 mV |
+| comparator | strobe to result | 0.98 ns | 1.16 ns | 5 ns |
+| level | wrong levels | 0 | 0 | 0 |
+| level | slowest level_up edge | 0.93 ns | 0.69 ns | 2 ns |
+| level_power | level_up output with vddl absent | 0.046 V | 0.057 V | 0.2 V |
+| dac_wake | DAC current within 2 % after the en edge | 43.5 ns | 45.4 ns | no row |
+| bias | start-up error | -4.4e-5 % | 7.9e-5 % | +-1 % |
+| bias | phase margin | 83.2 deg | 86.3 deg | 45 deg |
+| rf | code | 249 | 225 | |
+| rf | collector current after calibration | -0.34 % | -0.04 % | +-5 % |
+| rf | S21, least in band | 15.53 dB | 15.93 dB | 12 dB |
+| rf | noise figure, greatest in band | 2.10 dB | 2.45 dB | 4.0 dB |
+| rf | S11, greatest in band | -12.29 dB | -11.61 dB | -7 dB |
+| rf | mu, least | 1.064 | 1.077 | 1 |
+| rf | tone gain less S21 at 13 GHz | -0.019 dB | -0.011 dB | +-0.3 dB |
+| rf | collector-emitter voltage | 1.14 V | 1.00 V | 1.5 V |
+
+Every block worked and every row held at both crossings. The rf runs used the small-signal ramp in 40 ns steps, which was later shortened to 30 ns because it failed at the nominal ff_cold corner. The dac_compliance bench holds vcc at 2.1 V by design and was replaced by dac_wake for the DAC's crossing.
+
+## Not run
+
+The crossing of passives against transistors (ss devices with bcs resistors and capacitors, and the reverse) was not run. `signoff sim` sets only vdd, temperature and parameters that the deck itself uses, and refuses the kit's resistor and capacitor corner parameters, so it is listed in signoff/pending with a 'tool:' reason.
