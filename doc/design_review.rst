@@ -164,4 +164,37 @@ extracted layout, and "not yet run" means exactly that.
      - Rs and Rr start at one Kelvin point, vcc_sense, fed from vcc through an estimated
        0.3 ohm. The feed's drop reaches both comparator inputs alike.
      - ``ic_accuracy`` row (rf, 16 seeds at every corner). Extracted core: -0.04 % at tt.
+   * - C2
+     - Q2's base-collector junction into the grounded vcc_core clamps vb2 near 1 V, so the
+       cascode reached 1.61 to 1.89 V collector-emitter at each wake-up.
+     - serious
+     - The vb2 divider runs at 0.5 mA (3 ns to charge its bypass), so vb2 follows vcc_core
+       up. At power-down vcc_core is emptied by a stronger pull-down (w=16u) and vb2 by a
+       weaker one (w=1u l=1u), so the cascode's emitter no longer falls ahead of its
+       collector.
+     - ``vce_run`` row (system, 1.6 V, every corner). Before the pull-down change: 1.365 V
+       at tt, 1.525 V at ss_cold, 1.303 V at ss_hot and 1.688 V at ff_cold, the last
+       3.7 ns after a power-down edge. The pull-down change is judged only by the CI run.
+   * - C3
+     - level_up raises ena before enb falls, so the dac_bias kick landed while its own
+       pull-down was on, and the DAC current peaked at 1.9 to 2.6 times its final value.
+     - serious
+     - The kick comes from a local inverse of enb, and a core-up detector holds the
+       follower and the preset until the core carries current. A resistor in series with
+       the loop capacitor adds a zero. The bias bench takes en and enb from a level_up.
+     - ``bias_startup``, ``bias_stability`` and ``wake_settle`` rows. Phase margin 88 deg
+       at tt, 98 at ss_hot. Pair current within 5 % after 52.7 ns at tt, 56.3 at ss_cold,
+       58.6 at ss_hot and 43.0 at ff_cold (system). The DAC current alone reaches 2 % in
+       34.8 ns at tt and 43 to 71 ns elsewhere, with peaks of +25 to +56 % (listed in
+       signoff/pending).
+   * - C5
+     - CI took 32 to 40 minutes before the extracted configurations, and an extracted DAC
+       adds about a thousand devices to each rf run.
+     - serious
+     - The rf run falls from 132 to about 60 s at tt (the tone no longer runs during the
+       search). The DAC is simulated from Magic's extraction with each bit's parallel units
+       merged into m= and the dummies dropped, every capacitor kept (signoff's
+       ``extracted`` path), which keeps its rf run at the schematic's time instead of six
+       times longer.
+     - The clean-clone CI run of this work (see the closing record of the run).
 

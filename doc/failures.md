@@ -10,6 +10,9 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Header too small.** A 100 um sg13_hv PMOS header measured 81 ohm, 0.4 V at 5 mA. It is now 600 um (13 ohm).
 - **Cascode over 1.5 V at wake-up.** The header first turned on within 1 ns, so vcc_core reached 2 V while vb2 and the cascode emitter were still low. At the wake-up with vcc at 2.3 V the cascode saw 2.26 V collector-emitter for a few nanoseconds (system bench, tt). The header driver's pull-down was weakened (w=1u l=0.45u) to turn the header on over about 10 ns, which brought the peak to 1.71 V. A still weaker pull-down (l=2u) made the system run take over 13 minutes of CPU time without finishing, and was dropped without finding the cause. The peak of 1.71 V lasts a few nanoseconds with the cascode off, and the DC rows hold.
 
+- **S11 on the drawn core.** The first drawn core carried about 30 fF on the base bus (19.5 fF to ground, 10.5 fF to e1), and S11 rose to -6.3 dB at tt with the input network tuned on the schematic. A first layout with 117 fF on b1 gave -3.05 dB. Lb was cut from 1.75 to 1.4 nH and Le raised from 80 to 92 pH, which trades the low input resistance at ss_hot against the high one at ff_cold. Lc moves only the band's tilt and went from 1 to 0.75 nH.
+- **Cascode over 1.6 V at power-down.** With the vb2 divider at 0.5 mA, vb2 fell faster than vcc_core at power-down, and the cascode saw 1.688 V at ff_cold, 3.7 ns after the en edge (system bench). The vcc_core pull-down is now stronger and the vb2 pull-down weaker.
+
 ## DAC and reference
 
 - **Supply pull in the reference.** The core NMOS of the first beta multiplier sat in triode, so the DAC current moved 27 % from 2.1 to 2.3 V. Wider PMOS mirrors and cascoded NMOS brought it to 0.54 %.
@@ -18,7 +21,9 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Start-up stall.** The cascode bias came from the core and sat at 0 V at start, which blocked start-up for about 200 ns. A PMOS driven by the start-up node now opens the cascodes while the core starts.
 - **Start-up overshoot.** A strong injector from pc to nc overshot nc to 1.2 V. The injector now runs from pc to ground and is w=1u l=1u.
 - **Large core devices.** Core NMOS of w=32u l=8u put about 6 pF on nc and took about 300 ns to settle. They are now w=4u l=1u.
-- **Wake-up still slow.** pbias settles within 1 % in 32 to 55 ns over the corners against a 35 ns plan figure. The DAC current is within 5 % within 54 ns at worst (block bench). The wake row holds at tt with -0.64 %.
+- **Start-up order at the top level.** level_up raises ena about 0.2 ns before enb falls, so a kick on en was lost in its own pull-down and the core started 15 to 20 ns late, after the follower and preset had already moved pbias. The kick now comes from a local inverse of enb and the follower waits for a core-up detector.
+- **Wake-up past 40 ns at the outer corners.** The DAC current reaches 2 % of final in 34.8 ns at tt, 43 to 45 ns at ff_cold and 68 to 71 ns at ss. Three causes were seen in the waveforms: the preset of the compensation node is 0.1 to 0.2 V off depending on corner, the core's cascode node settles slowly at ss, and the follower's gate starts at 0 V. Six variants were tried and dropped: a cascode diode in the nc branch (+79 % peak at tt), a full-current cascode bias (current -3 to -6 %), a smaller diode load (loop out of range at ss_cold), twice the zero resistor with half the capacitors (27.8 deg at ff_cold), the zero resistor shorted for 15 ns (50 ns at tt) and a kick follower on ncas (+176 % at ff_cold).
+- **Wake-up still slow (first circuit).** pbias settles within 1 % in 32 to 55 ns over the corners against a 35 ns plan figure. The DAC current is within 5 % within 54 ns at worst (block bench). The wake row holds at tt with -0.64 %.
 
 ## Comparator and level shifters
 
