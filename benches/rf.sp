@@ -52,14 +52,14 @@ set num_threads=1
 * all fail on the whole circuit. Ahead of a transient the ramp takes 10 ns steps, and a
 * two-step gmin ladder runs and fails first: it leaves the shunt conductance on every node,
 * without which the transient op does not converge there. Ahead of op, .sp and .noise the
-* ramp takes 40 ns steps: ngspice hands the last time step's device state to the small-signal
+* ramp takes 25 ns steps: ngspice hands the last time step's device state to the small-signal
 * runs, and its HBT conductances carry that step's charge terms (C/h), which moved S21 by up
 * to 3 dB with 1 to 5 ns steps. Every analysis follows a reset, because after a transient op
 * ngspice leaves its sources scaled to zero, and the next operating point then settles on an
 * unpowered circuit. A reset drops the options, so each one is followed by them.
 alias opset option noopiter gminsteps=2 srcsteps=0 keepopinfo
 alias optransient optran 1 0 0 10n 1u 500n
-alias opsmall optran 1 0 0 50n 2u 1u
+alias opsmall optran 1 0 0 30n 1.25u 600n
 
 * search, one operating point and a strobe transient a bit, from code 256
 optransient

@@ -81,8 +81,13 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic's simulation image and runs the rf, system and powerdown benches at tt, printing their figures |
-| `make test` | Runs the Python tests, the logic bench, and `signoff run` on every configuration in `signoff/` |
-| `make blocks` | Runs every block bench under `benches/blocks/` at the four corners |
+| `make layout` | Draws lna_core and dac with Magic from `layout/*.tcl` into build/layout |
+| `make extract` | Extracts the DAC with Magic and merges its parallel units (`scripts/merge_units.py`) into the netlist that signoff simulates |
+| `make test` | Builds the logic image, draws and extracts the layouts, runs the Python tests and `signoff run` on every configuration in `signoff/` |
+| `make blocks` | Runs every block bench and the bias bench at the four corners with `signoff sim` |
+| `make crossings` | Runs each block's shortest bench at slow and cold with vcc 2.3 V and at fast and hot with vcc 2.1 V, vddl 1.08 V (results in doc/crossings.md) |
+| `make supply-order` | Runs the whole circuit with each supply ramped 2 us after the other |
+| `make mismatch` | Runs the rf bench over 100 mismatch seeds at tt |
 | `make logic` | Runs the calibration-logic bench in Icarus |
 
 `make CORNER=ss_hot` runs the benches at another corner.
@@ -113,12 +118,24 @@ After reset the first high level on en starts a search. The logic applies code 2
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and the top level `dewbeam.sp` |
+| `layout/` | Magic Tcl scripts of the drawn core, lna_core and dac |
 | `rtl/` | Calibration logic and its d_cosim wrapper |
-| `benches/` | The rf, system and powerdown decks that `signoff` runs, and block benches under `blocks/` |
-| `tests/` | Python tests, and the logic bench under `logic/` |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design failures |
+| `benches/` | The rf, system, powerdown, bias and iref_absent decks that `signoff` runs, block benches under `blocks/`, and the supply-order decks with their configuration |
+| `scripts/` | Logic build, layout plot and the DAC netlist merge |
+| `tests/` | Python tests, the logic bench under `logic/` and the planted faults under `faults/` |
+| `signoff/` | The configurations, the locked limits and the pending list |
+| `doc/` | Design review table, design failures, crossings and layout plots |
+
+## Drawn core
+
+lna_core places the ten pair units, ten cascode units and four replica units in one row with a dummy at each end, the replica units spread among the pair's. The pair's base and emitter buses run on TopMetal1 and TopMetal2 (0.43 and 0.16 ohm estimated from the drawn widths, 0.5 and 0.2 ohm carried in the top level). The DAC is a 15 by 35 common-centroid array of unit sources in a ring of dummies, with the switches beside it. Both are clean in the kit's DRC and match their schematics in LVS (signoff run). Every bench simulates the extracted core: lna_core as Magic extracts it, and the DAC from Magic's netlist with each bit's parallel units merged into one m= device and the shorted dummies dropped, with all of its capacitance kept, because the 1261 separate devices made each rf run six times slower.
+
+![lna_core](doc/lna_core_layout.png)
+
+![dac](doc/dac_layout.png)
+
+The plots are made by `scripts/plot_layout.py` from build/layout.
 
 ## Not built yet
 
-The drawn core (lna_core and dac), the Verilog-A model, the OpenROAD flow of the logic, the planted faults and the datasheet are not built yet. `signoff/pending` lists each of them with the rows it leaves open.
+The Verilog-A model, the OpenROAD flow of the logic, the planted logic fault and the circuit fault that moves a model figure, and the datasheet are not built yet. `signoff/pending` lists them, with every row and run that is still open and its reason.
