@@ -135,7 +135,7 @@ extracted layout, and "not yet run" means exactly that.
      - serious
      - ngspice leaves the device state of the transient operating point's last time step,
        with its C/h terms, in the small-signal conductances. The small-signal runs now
-       take a ramp in 40 ns steps, the bench reads the operating points that .sp and .noise
+       take a ramp in 25 ns steps, the bench reads the operating points that .sp and .noise
        used, and a 13 GHz transient tone is compared with S21 at 13 GHz. The design is
        unchanged. The failure notes give the measurements.
      - ``small_signal_op`` and ``tone_agreement`` rows (rf, every corner). Extracted core:

@@ -40,7 +40,7 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 ## Simulation
 
 - **Operating point.** Newton from all nodes at zero sends the self-heated HBTs' thermal nodes to NaN, and Newton, dynamic and true gmin stepping and source stepping all fail on the whole circuit, with the HBT self-heating switched off too. The amplifier alone, the DAC with its reference and the core, and each other block converge on their own. Every operating point of the rf bench therefore comes from ngspice's transient operating point, a ramp of the supplies.
-- **Small-signal state after the transient operating point.** The first rf bench gave S21 of 17.72 dB with 5 ns ramp steps and 14.39 dB with 1 ns steps on the same code and collector current. The earlier note blamed the HBT self-heating, which was wrong: the same change moves S21 with self-heating off as well. The cause is in ngspice. Its transient operating point returns after the last accepted time step and leaves the device state of that step, and .sp and .noise take their small-signal conductances from it, with the step's charge terms (C/h) still in them. With the node voltages and collector currents equal to six digits, the pair unit's gpi read 2.85e-5 S after 5 ns steps and 5.20e-5 S after 1 ns steps (tt, code 256), and gmu 6.1e-7 S after 5 ns steps against 3.8e-8 S after 40 ns steps. Newton on the amplifier alone gives gpi of 3.6e-5 S at 0.69 mA (beta about 750), consistent with the long-step values. The small-signal runs now take their operating point from a ramp in 40 ns steps (longer steps do not converge). On the drawn core at tt with the code held at 255, six ramp settings from 20 to 52 ns steps and 1 to 2.1 us put S21 at 13 GHz within 0.03 dB and the noise figure within 0.002 dB of each other, and 40 against 20 ns steps agree within 0.011 dB (hand runs of the generated rf deck, extracted core). With the schematic core at code 251 the same two steps gave S21 0.08 to 0.09 dB apart. The bench reads the operating points that .sp and .noise used (ngspice's keepopinfo) against the search's own, and compares S21 at 13 GHz with the gain of a 13 GHz transient tone (rows small_signal_op and tone_agreement).
+- **Small-signal state after the transient operating point.** The first rf bench gave S21 of 17.72 dB with 5 ns ramp steps and 14.39 dB with 1 ns steps on the same code and collector current. The earlier note blamed the HBT self-heating, which was wrong: the same change moves S21 with self-heating off as well. The cause is in ngspice. Its transient operating point returns after the last accepted time step and leaves the device state of that step, and .sp and .noise take their small-signal conductances from it, with the step's charge terms (C/h) still in them. With the node voltages and collector currents equal to six digits, the pair unit's gpi read 2.85e-5 S after 5 ns steps and 5.20e-5 S after 1 ns steps (tt, code 256), and gmu 6.1e-7 S after 5 ns steps against 3.8e-8 S after 40 ns steps. Newton on the amplifier alone gives gpi of 3.6e-5 S at 0.69 mA (beta about 750), consistent with the long-step values. The small-signal runs now take their operating point from a ramp in 25 ns steps: 40 ns steps converge at tt and ss but not at ff_cold, and 30 ns steps not at ff_cold with the schematic core. On the drawn core at tt with the code held at 255, six ramp settings from 20 to 52 ns steps and 1 to 2.1 us put S21 at 13 GHz within 0.03 dB and the noise figure within 0.002 dB of each other, and 40 against 20 ns steps agree within 0.011 dB (hand runs of the generated rf deck, extracted core). With the schematic core at code 251 the same two steps gave S21 0.08 to 0.09 dB apart. At ff_cold, code 182, steps from 20 to 30 ns keep S21 at 13 GHz within 0.06 dB on the extracted core and within 0.016 dB on the schematic core (hand runs). The bench reads the operating points that .sp and .noise used (ngspice's keepopinfo) against the search's own, and compares S21 at 13 GHz with the gain of a 13 GHz transient tone (rows small_signal_op and tone_agreement).
 - **Sources left at zero after a transient operating point.** After a transient whose operating point came from the ramp, the next analysis's operating point settled at once on a circuit with every source at zero, with no message (found when the search ran without a reset between trials). Every analysis of the rf bench follows a reset.
 - **Transient operating point inside a transient.** Inside tran, the ramp converges only after a gmin or source stepping attempt has run and failed first: the failed attempt leaves the shunt conductance on every node. With gmin and source stepping switched off, it stopped with 'timestep too small' at every step size tried. The rf bench runs a two-step gmin ladder first. This also ended the two ss_hot mismatch runs that gave no figure before: all 16 ss_hot samples give a figure now (rf, ss_hot, 16 samples).
 - **CPU time of the rf run.** The first rf run took 132 s at tt: every operating point tried Newton, both gmin methods and source stepping before the ramp. A 13 GHz tone left running on port 1 during the search made each 5 ns strobe transient take about 1300 time steps. The tone is now raised only for its own run, and the rf run takes 57 to 80 s at tt (8-core machine shared with other runs).
