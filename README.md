@@ -24,51 +24,34 @@ Lb, Le and Lc are lumped coils with a Q of 10 at 13 GHz and stay outside the dra
 
 ## Results
 
-Every figure below comes from the schematic, at the typical corner (tt, 2.2 V, 27 C), from the whole `signoff run signoff/dewbeam.toml` on the benches named. Results at the other corners and over mismatch come from `signoff run` and are listed with their status in `signoff/pending` where they miss.
+Every figure below comes from the clean-clone CI run of this version (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The figures at tt are at 2.2 V and 27 C; the corners are those of the locked specification.
 
-| Figure | Limit | tt, schematic | Bench |
-|---|---|---|---|
-| S21, least over 12 to 14 GHz | at least 12 dB | 17.72 dB | rf |
-| Noise figure, greatest over 12 to 14 GHz | at most 4.0 dB | 2.89 dB | rf (.noise) |
-| S11, greatest over 12 to 14 GHz | at most -7 dB | -13.03 dB | rf |
-| mu, least over 0.1 to 40 GHz | at least 1 | 1.070 | rf |
-| Collector-emitter voltage, enabled | at most 1.5 V | 1.07 V | rf |
-| Collector current after calibration (code 251) | within 5 % | -0.21 % | rf |
-| Collector current after the clocked search | within 5 % | -0.21 % | system |
-| Calibration time, reset release to done | at most 2 us | 1.605 us | system |
-| Gain of a 13 GHz tone | at least 12 dB | 19.01 dB | system |
-| Wake-up error 100 ns after enable | within 5 % | -0.64 % | system |
-| Wake-up error with vcc moved from 2.2 to 2.3 V | within 5 % | +0.39 % | system |
-| Total power, enabled and calibrated | at most 24 mW | 13.29 mW | system |
-| Collector-emitter voltage in power-down | at most 1.5 V | 0.32 V | powerdown |
-| Input and cascode bases in power-down | at most 0.05 V | 0.24 mV | powerdown |
-| Power-down current at 85 C (stretch) | at most 1 uA | 0.11 uA | powerdown |
-| Calibration logic bench | no failure | 0 of 25,287 checks | logic (Icarus) |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| S21, least over 12 to 14 GHz (dB) | at least 12 | 15.66 | 15.36 | 13.50 | 17.54 | rf |
+| Noise figure, greatest over 12 to 14 GHz (dB) | at most 4.0 | 2.34 | 2.12 | 3.22 | 1.64 | rf (.noise) |
+| S11, greatest over 12 to 14 GHz (dB) | at most -7 | -14.45 | -11.80 | -9.35 | -9.50 | rf |
+| mu, least over 0.1 to 40 GHz | at least 1 | 1.070 | 1.064 | 1.063 | 1.078 | rf |
+| Gain of a 13 GHz transient tone (dB) | | 16.63 | 16.55 | 14.70 | 18.20 | rf |
+| S21 at 13 GHz (dB) | | 16.64 | 16.50 | 14.72 | 18.20 | rf |
+| Collector-emitter voltage, enabled (V) | at most 1.5 | 1.07 | 1.08 | 0.98 | 1.17 | rf |
+| Final code | | 255 | 253 | 320 | 182 | rf |
+| Collector current after calibration (%) | within 5 | -0.05 | +0.07 | +0.13 | -0.77 | rf |
+| Collector current after the clocked search (%) | within 5 | -0.04 | +0.08 | | -0.77 | system |
+| Calibration time (us) | at most 2 | 1.605 | 1.605 | | 1.605 | system |
+| Gain of a 13 GHz tone, whole circuit (dB) | at least 12 | 16.61 | 16.53 | | 18.18 | system |
+| Wake-up error 100 ns after enable (%) | within 5 | +0.13 | -0.44 | | +0.04 | system |
+| Wake-up error with vcc moved to the other end of its range (%) | within 5 | +1.07 | +2.16 | | -2.71 | system |
+| Time to settle within 5 % after enable (ns) | at most 60 | 51.1 | 56.5 | | 41.7 | system |
+| Largest collector-emitter voltage over the run (V) | at most 1.6 | 1.35 | 1.51 | | 1.45 | system |
+| Total power (mW) | at most 24 at tt | 13.90 | 12.89 | | 14.60 | system |
+| Collector-emitter voltage in power-down (V) | at most 1.5 | 0.27 | 0.34 | 0.18 | 0.29 | powerdown |
+| Bases in power-down (mV) | at most 50 | 0.49 | 0.34 | 2.20 | 0.19 | powerdown |
+| Power-down current at 85 C (uA, stretch) | at most 1 | 0.15 | 0.14 | 0.14 | 0.27 | powerdown |
 
-The power figure counts the transistor circuit and the kit buffers that stand for the logic's output drivers. The calibration logic itself runs in Icarus through d_cosim and draws no current in the simulation.
+Lb's series loss is the largest noise contributor: 36.6 % of the band's output noise at tt and 28.8 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, 60 of the 64 samples at the four corners put the collector current within -0.77 and +0.94 % of target. The other four give no figure, because ngspice's transient operating point stops with 'timestep too small' (signoff/pending). With iref open, err rises and done stays low at every corner.
 
-One rf run takes 132 s of CPU time and one system run 217 s at tt (8-core machine, one thread a run). The whole `signoff run` took 32 to 38 minutes on 8 cores, over the 30 minutes that CI aims at.
-
-The small-signal figures of the rf bench move by up to 0.3 dB between runs on the same collector current, depending on the time step of ngspice's transient operating point that precedes them (doc/failures.md, Simulation). With the HBT self-heating switched off, every step size and a plain Newton operating point give the same S21, so the spread is taken as a simulation artifact and not as a property of the design.
-
-The same run gives these figures at the other corners (schematic, rf and system at the nominal corner):
-
-| Figure | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|
-| S21, least (dB) | 17.41 | 15.16 | 19.85 |
-| Noise figure, greatest (dB) | 2.70 | 3.91 | 2.05 |
-| S11, greatest (dB) | -10.20 | -7.71 | -7.03 |
-| Final code | 249 | 317 | 179 |
-| Gain of a 13 GHz tone, system (dB) | 19.02 | 16.84 | 20.42 |
-| Calibration time (us) | 1.605 | 1.605 | 1.605 |
-| Collector current after the clocked search (%) | -0.08 | +0.18 | -0.33 |
-| Wake-up error (%) | +0.02 | +0.22 | -0.97 |
-| Wake-up error with vcc moved to the other end of its range (%) | +2.17 | +0.90 | -3.39 |
-| Largest collector-emitter voltage over the system run, a transient at wake-up (V) | 1.89 | 1.61 | 1.83 |
-
-The margins are thin on S11 at ff_cold and on the noise figure at ss_hot. The last row is a peak of a few nanoseconds at each wake-up, while the cascode's base is still low, and is not the DC collector-emitter voltage that the specification limits (1.07 V at tt, rf).
-
-The 16 mismatch seeds at tt put the collector current within -0.65 and +0.44 % of target (mean -0.08 %, standard deviation 0.25 %) on codes 221 to 301. Over all four corners 62 of 64 seeds lie within -1.35 and +0.73 %, and two seeds at ss_hot give no figure because ngspice does not find their operating point (signoff/pending).
+The small-signal figures are taken on an operating point that the bench checks: the rf bench reads the operating points that .sp and .noise used, and compares S21 at 13 GHz with the gain of a transient tone. The failure notes in doc/failures.md explain why (ngspice's transient operating point leaves its last time step's charge terms in the small-signal state).
 
 ## Sign-off
 
