@@ -49,7 +49,7 @@ signoff: rtl
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-BLOCK_BENCHES := comparator comparator_offset level level_power dac dac_wake dac_compliance cosim bias
+BLOCK_BENCHES := comparator comparator_offset level level_power dac dac_wake dac_compliance cosim bias vcc_good
 
 blocks: rtl
 	@for bench in $(BLOCK_BENCHES); do \

@@ -88,6 +88,7 @@ set num_threads=1
 save v(vcc) v(vddl) v(rst_n) v(done) v(err) v(en) v(en_ack) v(cmp)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(x1.xcore.mid) v(x1.e1) v(x1.c2) v(x1.vbm) v(x1.xcore.ema)
++ v(x1.xvg.c1) v(x1.xvg.e1) v(x1.xvg.c8) v(x1.xvg.e8)
 + l.x1.xle.l1#branch l.x1.xlb.l1#branch
 echo "vddl_first: ramping the supplies"
 tran 100p 5u 0 1n
@@ -114,15 +115,25 @@ let code = floor(code_end + 0.5)
 let vce_q1 = v(x1.xcore.mid) - v(x1.e1)
 let vce_q2 = v(x1.c2) - v(x1.xcore.mid)
 let vce_qm = v(x1.vbm) - v(x1.xcore.ema)
+let vce_good1 = v(x1.xvg.c1) - v(x1.xvg.e1)
+let vce_good8 = v(x1.xvg.c8) - v(x1.xvg.e8)
 meas tran vce1_run max vce_q1 from=0 to=5u
 meas tran vce2_run max vce_q2 from=0 to=5u
 meas tran vcem_run max vce_qm from=0 to=5u
+meas tran vce_good1_run max vce_good1 from=0 to=5u
+meas tran vce_good8_run max vce_good8 from=0 to=5u
 let vce_run = vce1_run
 if vce2_run gt vce_run
   let vce_run = vce2_run
 end
 if vcem_run gt vce_run
   let vce_run = vcem_run
+end
+if vce_good1_run gt vce_run
+  let vce_run = vce_good1_run
+end
+if vce_good8_run gt vce_run
+  let vce_run = vce_good8_run
 end
 echo "code = $&code"
 echo "done_level = $&done_level"

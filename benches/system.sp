@@ -94,6 +94,7 @@ set num_threads=1
 save v(vcc) v(vddl) vcc#branch vddl#branch v(rst_n) v(done) v(err) v(en) v(rfout)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(x1.xcore.mid) v(x1.e1) v(x1.c2) v(x1.vbm) v(x1.xcore.ema) v(x1.vcc_core) v(x1.vb2) v(x1.ena)
++ v(x1.xvg.c1) v(x1.xvg.e1) v(x1.xvg.c8) v(x1.xvg.e8)
 + l.x1.xle.l1#branch l.x1.xlb.l1#branch
 tran 100p 5u 0 1n
 rusage time
@@ -110,6 +111,8 @@ let power = -(v(vcc)*vcc#branch + v(vddl)*vddl#branch)
 let vce_q1 = v(x1.xcore.mid) - v(x1.e1)
 let vce_q2 = v(x1.c2) - v(x1.xcore.mid)
 let vce_qm = v(x1.vbm) - v(x1.xcore.ema)
+let vce_good1 = v(x1.xvg.c1) - v(x1.xvg.e1)
+let vce_good8 = v(x1.xvg.c8) - v(x1.xvg.e8)
 
 * calibration
 meas tran t_release when rst_norm=0.5 rise=1
@@ -133,6 +136,8 @@ meas tran ic_wake3 find ic_pair at=4961n
 meas tran vce1_run max vce_q1 from=0 to=5u
 meas tran vce2_run max vce_q2 from=0 to=5u
 meas tran vcem_run max vce_qm from=0 to=5u
+meas tran vce_good1_run max vce_good1 from=0 to=5u
+meas tran vce_good8_run max vce_good8 from=0 to=5u
 
 * settling after each wake-up, until the next en fall
 let en_norm = v(en)/logic_high
@@ -177,6 +182,12 @@ if vce2_run gt vce_run
 end
 if vcem_run gt vce_run
   let vce_run = vcem_run
+end
+if vce_good1_run gt vce_run
+  let vce_run = vce_good1_run
+end
+if vce_good8_run gt vce_run
+  let vce_run = vce_good8_run
 end
 echo "code = $&code"
 echo "err = $&err_read"

@@ -16,7 +16,10 @@ xlu_c8 code8 bit8 nb8 vddl vcc gnd level_up
 
 * vcc domain back to logic
 xld_cmp cmp_h cmp vcc vddl gnd level_down
-xld_ack ena en_ack vcc vddl gnd level_down
+xld_ack good en_ack vcc vddl gnd level_down
+
+* en_ack waits for vcc
+xvg good ena vcc gnd vcc_good
 
 * bias and calibration loop
 xdb pbias ena enb vcc gnd dac_bias
@@ -71,4 +74,5 @@ xwst strobe_h gnd cparasitic c=15f
 xwcm cmp_h gnd cparasitic c=15f
 xwen ena gnd cparasitic c=40f
 xwenb enb gnd cparasitic c=40f
+xwgd good gnd cparasitic c=15f
 .ends dewbeam
