@@ -74,6 +74,14 @@ crossings: rtl
 	    --out build/crossings/$$bench.fast_hot > build/crossings/$$bench.fast_hot.log 2>&1; \
 	  tail -n 12 build/crossings/$$bench.fast_hot.log; \
 	done
+	@echo "== vcc_good, slow and cold, vcc 2.3 V (no vddl in its deck)"
+	@$(SIGNOFF) sim signoff/dewbeam.toml vcc_good --corner ss_cold --at vdd=2.3 --samples 0 \
+	  --out build/crossings/vcc_good.slow_cold > build/crossings/vcc_good.slow_cold.log 2>&1; \
+	  tail -n 12 build/crossings/vcc_good.slow_cold.log
+	@echo "== vcc_good, fast and hot, vcc 2.1 V (no vddl in its deck)"
+	@$(SIGNOFF) sim signoff/dewbeam.toml vcc_good --corner ff_cold --at temp=85 --at vdd=2.1 --samples 0 \
+	  --out build/crossings/vcc_good.fast_hot > build/crossings/vcc_good.fast_hot.log 2>&1; \
+	  tail -n 12 build/crossings/vcc_good.fast_hot.log
 
 # Each supply ramped 2 us after the other, whole circuit with its logic
 supply-order: rtl

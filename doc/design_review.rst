@@ -119,9 +119,13 @@ extracted layout, and "not yet run" means exactly that.
      - en_ack proves only that the level shifters pass, not that vcc is high enough to
        calibrate.
      - moderate
-     - The datasheet requires rst_n to stay low until vcc and vddl are within range.
-       No vcc level detector is built.
-     - Not simulated. The system bench releases reset after both supplies settle.
+     - A vcc_good detector, a bandgap comparator of one npn13G2 against eight, holds
+       en_ack low until vcc passes about 1.88 V. level_down now returns good instead of
+       ena. This changes the plan, where en_ack was ena brought back.
+     - ``vcc_good`` block bench rows (threshold 1.86 to 1.91 V over the corners, delay
+       6.2 to 14.0 ns, 8.3 to 17.4 uA on, under 0.2 nA off). ``make supply-order`` at tt:
+       with either supply 2 us late the search ends with done on code 255 and the pair
+       current 0.04 % low (before: code 384 and +77.7 % with vddl first).
    * - R6
      - A cal edge during power-down starts a search at the next enable and loses the
        retained code.
@@ -133,11 +137,14 @@ extracted layout, and "not yet run" means exactly that.
        their own. With the ramp step changed from 5 to 1 ns, S21 fell from 17.72 to
        14.39 dB on the same code and current.
      - serious
-     - ngspice leaves the device state of the transient operating point's last time step,
-       with its C/h terms, in the small-signal conductances. The small-signal runs now
-       take a ramp in 25 ns steps, the bench reads the operating points that .sp and .noise
-       used, and a 13 GHz transient tone is compared with S21 at 13 GHz. The design is
-       unchanged. The failure notes give the measurements.
+     - ngspice takes the small-signal conductances from the transient operating point's
+       last time steps, not from a DC solution, and no single step setting gave the right
+       S21 in every run. The bench measures a 13 GHz transient tone first and tries up to
+       four transient-op settings until S21 at 13 GHz lies within 0.05 dB of it, and
+       .noise uses the kept setting. The operating points that .sp and .noise used are
+       read against the search's own. The transient op runs without a supply ramp and with
+       no Newton or gmin attempt ahead of it, which removed the runs without a figure. The
+       design is unchanged. The failure notes give the measurements.
      - ``small_signal_op`` and ``tone_agreement`` rows (rf, every corner). Extracted core:
        tone within 0.02 dB of S21 at tt and 0.03 dB at ss_hot, operating points within
        0.0005 mV. Hand runs of the generated deck, code 255, extracted core: S21 at
@@ -164,6 +171,17 @@ extracted layout, and "not yet run" means exactly that.
      - Rs and Rr start at one Kelvin point, vcc_sense, fed from vcc through an estimated
        0.3 ohm. The feed's drop reaches both comparator inputs alike.
      - ``ic_accuracy`` row (rf, 16 seeds at every corner). Extracted core: -0.04 % at tt.
+   * - C6b
+     - wake_supply read -2.71 % at ff_cold, while the DAC current moves about 0.5 % over
+       the supply range.
+     - moderate
+     - Cause found: with the code held, 1.72 of the 2.77 % comes from vb2, a 0.78 divider
+       of vcc, which moves the pair's collector-emitter voltage 0.155 V while the
+       replica's stays put. A vb2 on two diode-connected npn13G2 halved the move on the
+       system bench but made the rf bench's operating point fail in four runs, and was
+       taken back. The divider stays.
+     - ``wake_supply`` row (system, every corner, within 5 %). The wider margin is listed
+       in signoff/pending.
    * - C2
      - Q2's base-collector junction into the grounded vcc_core clamps vb2 near 1 V, so the
        cascode reached 1.61 to 1.89 V collector-emitter at each wake-up.
@@ -174,7 +192,7 @@ extracted layout, and "not yet run" means exactly that.
        collector.
      - ``vce_run`` row (system, 1.6 V, every corner). Before the pull-down change: 1.365 V
        at tt, 1.525 V at ss_cold, 1.303 V at ss_hot and 1.688 V at ff_cold, the last
-       3.7 ns after a power-down edge. The pull-down change is judged only by the CI run.
+       3.7 ns after a power-down edge.
    * - C3
      - level_up raises ena before enb falls, so the dac_bias kick landed while its own
        pull-down was on, and the DAC current peaked at 1.9 to 2.6 times its final value.

@@ -83,7 +83,7 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 | vcc, vddl, gnd | supply | | 2.1 to 2.3 V, 1.08 to 1.32 V, common ground |
 | iref | input | vcc | Reference current, 50 uA drawn out of the pin by the bench while enabled |
 | clk | input | vddl | 50 MHz clock |
-| rst_n | input | vddl | Reset, active low. Must stay low until vcc and vddl are within range |
+| rst_n | input | vddl | Reset, active low. Must stay low until vddl is within range |
 | en | input | vddl | Enable. Low powers the analog part down and keeps the code |
 | cal | input | vddl | A rising edge while enabled and idle starts a new search |
 | done | output | vddl | High once a search has ended on a code strictly inside 1 to 510 |
@@ -94,7 +94,7 @@ The analog part is the subcircuit `dewbeam` in `cells/dewbeam.sp`, whose logic-s
 
 ## Calibration sequence
 
-After reset the first high level on en starts a search. The logic applies code 256 and raises en_a together, waits for en_ack (en_a returned through level_up and level_down), then 8 clocks. For each bit from the top it sets the bit, waits 5 clocks, strobes the comparator for one clock and reads it on the next, and keeps the bit while vsense lies above vref. Two clocks after the last read it raises done, or err at either end of the range. en low during a search aborts it. Once done is high, en drives en_a through gates alone.
+After reset the first high level on en starts a search. The logic applies code 256 and raises en_a together, waits for en_ack, then 8 clocks. en_ack is en_a returned through level_up, a vcc detector and level_down, so it stays low until vcc has passed about 1.88 V (`cells/vcc_good.sp`, a bandgap comparator of one npn13G2 against eight). A search therefore never starts on a supply that is still ramping, whichever supply comes up first. For each bit from the top it sets the bit, waits 5 clocks, strobes the comparator for one clock and reads it on the next, and keeps the bit while vsense lies above vref. Two clocks after the last read it raises done, or err at either end of the range. en low during a search aborts it. Once done is high, en drives en_a through gates alone.
 
 ## Layout of the repository
 

@@ -30,8 +30,14 @@ The figures below come from those runs (`signoff sim` with `--at`, build/crossin
 | rf | mu, least | 1.064 | 1.077 | 1 |
 | rf | tone gain less S21 at 13 GHz | -0.019 dB | -0.011 dB | +-0.3 dB |
 | rf | collector-emitter voltage | 1.14 V | 1.00 V | 1.5 V |
+| vcc_good | threshold, vcc rising | 1.879 V | 1.882 V | 1.75 to 2.0 V |
+| vcc_good | threshold, vcc falling | 1.874 V | 1.878 V | 1.75 to 2.0 V |
+| vcc_good | enable to good | 10.3 ns | 7.9 ns | 20 ns |
+| vcc_good | current, enabled | 10.2 uA | 14.9 uA | 20 uA |
+| vcc_good | current, disabled | 0.10 nA | 0.17 nA | 10 nA |
+| vcc_good | HBT collector-emitter voltage | 0.87 V | 0.67 V | 1.5 V |
 
-Every block worked and every row held at both crossings. The rf runs used the small-signal ramp in 40 ns steps, which was later shortened to 30 ns because it failed at the nominal ff_cold corner. The dac_compliance bench holds vcc at 2.1 V by design and was replaced by dac_wake for the DAC's crossing.
+Every block worked and every row held at both crossings. The rf runs used the small-signal ramp in 40 ns steps, which was later shortened to 30 ns because it failed at the nominal ff_cold corner. The dac_compliance bench holds vcc at 2.1 V by design and was replaced by dac_wake for the DAC's crossing. The vcc_good bench was added later with the detector and was run alone at both crossings, without vddl, which its deck does not use. The other rows above come from the circuit before the vcc_good detector and before the rf bench's present operating-point settings, and were not run again.
 
 ## Not run
 

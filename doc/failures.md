@@ -12,6 +12,7 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 
 - **S11 on the drawn core.** The first drawn core carried about 30 fF on the base bus (19.5 fF to ground, 10.5 fF to e1), and S11 rose to -6.3 dB at tt with the input network tuned on the schematic. A first layout with 117 fF on b1 gave -3.05 dB. Lb was cut from 1.75 to 1.4 nH and Le raised from 80 to 92 pH, which trades the low input resistance at ss_hot against the high one at ff_cold. Lc moves only the band's tilt and went from 1 to 0.75 nH.
 - **Cascode over 1.6 V at power-down.** With the vb2 divider at 0.5 mA, vb2 fell faster than vcc_core at power-down, and the cascode saw 1.688 V at ff_cold, 3.7 ns after the en edge (system bench). The vcc_core pull-down is now stronger and the vb2 pull-down weaker.
+- **Collector current moved with vcc (wake_supply).** wake_supply read -2.71 % at ff_cold, while the DAC current moves about 0.5 % over 2.1 to 2.3 V. With the code held (ff_cold, code 182, operating points of the rf deck's circuit), vcc from 2.3 to 2.1 V moved the pair current by -2.77 % and the replica's current, read from its emitter resistor, by -0.58 %. With vb2 held by an ideal source the pair moved by -1.05 %. The rest came from vb2, a 0.78 divider of vcc: the pair's collector-emitter voltage fell from 0.865 to 0.710 V while the replica's stayed at 0.853 V. A vb2 riding on two diode-connected npn13G2 with a 0.11 step of the remaining supply above them moved 43 mV instead of 156 mV, and with the code held the pair moved by -1.54 % at ff_cold, -1.14 % at tt and -0.91 % at ss_hot (before -2.77, -1.83 and -1.24 %, tt and ss_hot at code 256). On the system bench it read -1.47 % at ff_cold, +1.50 % at ss_cold, +1.34 % at ss_hot and +0.72 % at tt (before -2.71, +2.16, +1.59 and +1.07 %), and the largest collector-emitter voltage over the run fell from 1.51 to 1.36 V, with the power-down rows held. It was taken back: the two self-heated diodes made the rf bench's transient operating point stop with 'timestep too small' on the first diode in three of 68 runs (ss_cold nominal and samples 5 and 9) and in ff_cold sample 15 of another run, at step settings that converge on the divider. The divider stays, and the wider margin is listed in signoff/pending.
 
 ## DAC and reference
 
@@ -39,9 +40,10 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 
 ## Simulation
 
-- **Operating point.** Newton from all nodes at zero sends the self-heated HBTs' thermal nodes to NaN, and Newton, dynamic and true gmin stepping and source stepping all fail on the whole circuit, with the HBT self-heating switched off too. The amplifier alone, the DAC with its reference and the core, and each other block converge on their own. Every operating point of the rf bench therefore comes from ngspice's transient operating point, a ramp of the supplies.
-- **Small-signal state after the transient operating point.** The first rf bench gave S21 of 17.72 dB with 5 ns ramp steps and 14.39 dB with 1 ns steps on the same code and collector current. The earlier note blamed the HBT self-heating, which was wrong: the same change moves S21 with self-heating off as well. The cause is in ngspice. Its transient operating point returns after the last accepted time step and leaves the device state of that step, and .sp and .noise take their small-signal conductances from it, with the step's charge terms (C/h) still in them. With the node voltages and collector currents equal to six digits, the pair unit's gpi read 2.85e-5 S after 5 ns steps and 5.20e-5 S after 1 ns steps (tt, code 256), and gmu 6.1e-7 S after 5 ns steps against 3.8e-8 S after 40 ns steps. Newton on the amplifier alone gives gpi of 3.6e-5 S at 0.69 mA (beta about 750), consistent with the long-step values. The small-signal runs now take their operating point from a ramp in 25 ns steps: 40 ns steps converge at tt and ss but not at ff_cold, and 30 ns steps not at ff_cold with the schematic core. On the drawn core at tt with the code held at 255, six ramp settings from 20 to 52 ns steps and 1 to 2.1 us put S21 at 13 GHz within 0.03 dB and the noise figure within 0.002 dB of each other, and 40 against 20 ns steps agree within 0.011 dB (hand runs of the generated rf deck, extracted core). With the schematic core at code 251 the same two steps gave S21 0.08 to 0.09 dB apart. At ff_cold, code 182, steps from 20 to 30 ns keep S21 at 13 GHz within 0.06 dB on the extracted core and within 0.016 dB on the schematic core (hand runs). The bench reads the operating points that .sp and .noise used (ngspice's keepopinfo) against the search's own, and compares S21 at 13 GHz with the gain of a 13 GHz transient tone (rows small_signal_op and tone_agreement).
-- **Sources left at zero after a transient operating point.** After a transient whose operating point came from the ramp, the next analysis's operating point settled at once on a circuit with every source at zero, with no message (found when the search ran without a reset between trials). Every analysis of the rf bench follows a reset.
-- **Transient operating point inside a transient.** Inside tran, the ramp converges only after a gmin or source stepping attempt has run and failed first: the failed attempt leaves the shunt conductance on every node. With gmin and source stepping switched off, it stopped with 'timestep too small' at every step size tried. The rf bench runs a two-step gmin ladder first. This also ended the two ss_hot mismatch runs that gave no figure before: all 16 ss_hot samples give a figure now (rf, ss_hot, 16 samples).
+- **Operating point.** Newton from all nodes at zero sends the self-heated HBTs' thermal nodes to NaN, and Newton, dynamic and true gmin stepping and source stepping all fail on the whole circuit, with the HBT self-heating switched off too. The amplifier alone, the DAC with its reference and the core, and each other block converge on their own. Every operating point of the rf bench therefore comes from ngspice's transient operating point.
+- **NaN ahead of the transient operating point.** Four of 64 mismatch runs of the clean-clone CI run gave no figure (ff_cold samples 2, 14 and 15, ss_cold sample 6). Each stopped at the first point of the transient operating point with 'timestep too small' on the first pair unit, just after ngspice reported NaN in the HBT temperature. The state handed to the transient op was already NaN: the two-step gmin ladder that ran and failed ahead of it left NaN on the thermal nodes in those samples. The same happened with a direct Newton attempt, because `optran 1 0 0` turns Newton back on when it is given after `option noopiter` (its first three entries override the options). A supply ramp without any attempt ahead of it failed at tt, code 256, and 10 ns steps without a ramp failed in ff_cold sample 15. The bench now runs `optran 0 0 0` with the supplies on from the start, 5 ns steps ahead of a transient, no gmin or source stepping, and 1 nS on every node (rshunt 1e9, which moves the current through the 4 kohm reference resistor by 0.0004 %). The four runs and 28 more at tt and ff_cold all give a figure (rf, hand runs of the generated decks and `signoff sim` with 16 samples at tt and ff_cold).
+- **Small-signal state after the transient operating point.** The first rf bench gave S21 of 17.72 dB with 5 ns ramp steps and 14.39 dB with 1 ns steps on the same code and collector current. The earlier note blamed the HBT self-heating, which was wrong: the same change moves S21 with self-heating off as well. The cause is in ngspice. Its transient operating point returns right after its last accepted time step, with no DC solution after it, and .sp and .noise take their HBT conductances from that state. With node voltages and collector currents equal to six digits, the first pair unit's gpi read 8.2e-6 S after trapezoidal 30 ns steps, 8.7e-6 S after Gear 10 ns steps and 2.28e-5 S after Gear 30 ns steps (ff_cold sample 6, code 167), and gmu 2.5e-8, 5.5e-8 and 8.8e-7 S. No setting was right in every run. Across seven decks, trapezoidal 30 ns steps put S21 at 13 GHz 6.8 dB low in one, Gear 30 ns steps 0.30 dB low in another and Gear 10 ns steps 0.37 dB low at tt, while the 13 GHz transient tone, which needs no small-signal state, gave the same gain under every setting to 0.001 dB. Steps of 15 ns or more spoil the state least but failed to converge in some samples, with 'timestep too small' on a self-heated HBT of the cascode bias diodes (tried, see above) or of the vcc_good detector (first unit of its pair, tt samples 6 and 7, ss_cold sample 1, 20 ns steps). The bench now measures the tone first and runs .sp under up to four transient-op settings in 5 and 4 ns steps, Gear and trapezoidal, until S21 at 13 GHz lies within 0.05 dB of the tone, and .noise takes the setting that .sp kept. The last setting is kept if none agrees, and its miss is printed as tone_error_db, which the row tone_agreement holds within 0.3 dB at every corner. small_signal_op holds the operating points that .sp and .noise used within 0.5 mV of the search's own (ngspice's keepopinfo).
+- **Sources left at zero after a ramped transient operating point.** After a transient whose operating point came from a supply ramp, the next analysis's operating point settled at once on a circuit with every source at zero, with no message (found when the search ran without a reset between trials). Every analysis of the rf bench follows a reset.
+- **Transient operating point inside a transient (corrected).** An earlier note said that the ramp inside tran converged only after a failed gmin or source stepping attempt, because the attempt leaves a shunt on every node. The ramp was the trouble: without it, and with 1 nS on every node, the transient op converges with no attempt ahead of it (see above).
 - **CPU time of the rf run.** The first rf run took 132 s at tt: every operating point tried Newton, both gmin methods and source stepping before the ramp. A 13 GHz tone left running on port 1 during the search made each 5 ns strobe transient take about 1300 time steps. The tone is now raised only for its own run, and the rf run takes 57 to 80 s at tt (8-core machine shared with other runs).
 - **Noise figure with per-device contributions.** A .noise run with one summary over its 21 points keeps a single row in its spectrum, so the band's largest noise figure read 2.94 instead of 3.21 dB at ss_hot. The bench asks for a summary at every point, which keeps the spectrum whole.
