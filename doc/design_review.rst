@@ -140,16 +140,15 @@ extracted layout, and "not yet run" means exactly that.
      - ngspice takes the small-signal conductances from the transient operating point's
        last time steps, not from a DC solution, and no single step setting gave the right
        S21 in every run. The bench measures a 13 GHz transient tone first and tries up to
-       four transient-op settings until S21 at 13 GHz lies within 0.05 dB of it, and
+       eight transient-op settings until S21 at 13 GHz lies within 0.05 dB of it, and
        .noise uses the kept setting. The operating points that .sp and .noise used are
        read against the search's own. The transient op runs without a supply ramp and with
        no Newton or gmin attempt ahead of it, which removed the runs without a figure. The
        design is unchanged. The failure notes give the measurements.
-     - ``small_signal_op`` and ``tone_agreement`` rows (rf, every corner). Extracted core:
-       tone within 0.02 dB of S21 at tt and 0.03 dB at ss_hot, operating points within
-       0.0005 mV. Hand runs of the generated deck, code 255, extracted core: S21 at
-       13 GHz within 0.03 dB over six ramp settings. All 16 ss_hot mismatch samples give a
-       figure (current from -0.01 to +0.93 %).
+     - ``small_signal_op`` and ``tone_agreement`` rows (rf, every corner). Run r12 of the rf
+       bench (four corners, 16 samples each, extracted core and DAC): all 68 runs give a figure, S21
+       at 13 GHz lies within 0.05 dB of the tone in every run, and the operating points
+       of .sp and .noise lie within 0.015 mV of the search's own.
    * - C4
      - At ss_hot 5 fF more at the pair's base failed S11 and 1.2 ohm in series failed the
        noise figure. The top level carried no base load, and extraction of capacitance
