@@ -148,7 +148,8 @@ extracted layout, and "not yet run" means exactly that.
      - ``small_signal_op`` and ``tone_agreement`` rows (rf, every corner). Run r12 of the rf
        bench (four corners, 16 samples each, extracted core and DAC): all 68 runs give a figure, S21
        at 13 GHz lies within 0.05 dB of the tone in every run, and the operating points
-       of .sp and .noise lie within 0.015 mV of the search's own.
+       of .sp and .noise lie within 0.015 mV of the search's own. The same held in the 68 runs
+       after vb2 moved to the MOS shunt.
    * - C4
      - At ss_hot 5 fF more at the pair's base failed S11 and 1.2 ohm in series failed the
        noise figure. The top level carried no base load, and extraction of capacitance
@@ -174,20 +175,23 @@ extracted layout, and "not yet run" means exactly that.
      - wake_supply read -2.71 % at ff_cold, while the DAC current moves about 0.5 % over
        the supply range.
      - moderate
-     - Cause found: with the code held, 1.72 of the 2.77 % comes from vb2, a 0.78 divider
-       of vcc, which moves the pair's collector-emitter voltage 0.155 V while the
-       replica's stays put. A vb2 on two diode-connected npn13G2 halved the move on the
-       system bench but made the rf bench's operating point fail in four runs, and was
-       taken back. The divider stays.
-     - ``wake_supply`` row (system, every corner, within 5 %). The wider margin is listed
-       in signoff/pending.
+     - Cause found: with the code held, 1.72 of the 2.77 % came from vb2, a 0.78 divider
+       of vcc, which moved the pair's collector-emitter voltage 0.155 V while the
+       replica's stayed put. vb2 now comes from a shunt of two sg13_hv_nmos behind the same
+       feed (vb2 = Vgs + Vgs, about 1/gm of the wide device), which moves 27 to 40 mV over
+       2.1 to 2.3 V. A first attempt on two diode-connected npn13G2 made the rf bench's
+       operating point fail in four runs and was taken back. This changes the plan's
+       cascode bias.
+     - ``wake_supply`` row (system, every corner, within 5 %): +0.68 % at tt, +1.44 % at
+       ss_cold, +1.34 % at ss_hot and -1.27 % at ff_cold, against +1.07, +2.16, +1.59 and
+       -2.71 % with the divider (system bench, schematic with extracted core and DAC).
    * - C2
      - Q2's base-collector junction into the grounded vcc_core clamps vb2 near 1 V, so the
        cascode reached 1.61 to 1.89 V collector-emitter at each wake-up.
      - serious
-     - The vb2 divider runs at 0.5 mA (3 ns to charge its bypass), so vb2 follows vcc_core
-       up. At power-down vcc_core is emptied by a stronger pull-down (w=16u) and vb2 by a
-       weaker one (w=1u l=1u), so the cascode's emitter no longer falls ahead of its
+     - vb2 is fed from the switched supply through 0.98 kohm into its 4 pF bypass, so it
+       follows vcc_core up within about 7 ns. At power-down vcc_core is emptied by a stronger pull-down (w=16u) and vb2 by a
+       weaker one (w=2u l=1u, with the shunt's gate pulled low), so the cascode's emitter no longer falls ahead of its
        collector.
      - ``vce_run`` row (system, 1.6 V, every corner). Before the pull-down change: 1.365 V
        at tt, 1.525 V at ss_cold, 1.303 V at ss_hot and 1.688 V at ff_cold, the last

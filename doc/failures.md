@@ -12,7 +12,7 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 
 - **S11 on the drawn core.** The first drawn core carried about 30 fF on the base bus (19.5 fF to ground, 10.5 fF to e1), and S11 rose to -6.3 dB at tt with the input network tuned on the schematic. A first layout with 117 fF on b1 gave -3.05 dB. Lb was cut from 1.75 to 1.4 nH and Le raised from 80 to 92 pH, which trades the low input resistance at ss_hot against the high one at ff_cold. Lc moves only the band's tilt and went from 1 to 0.75 nH.
 - **Cascode over 1.6 V at power-down.** With the vb2 divider at 0.5 mA, vb2 fell faster than vcc_core at power-down, and the cascode saw 1.688 V at ff_cold, 3.7 ns after the en edge (system bench). The vcc_core pull-down is now stronger and the vb2 pull-down weaker.
-- **Collector current moved with vcc (wake_supply).** wake_supply read -2.71 % at ff_cold, while the DAC current moves about 0.5 % over 2.1 to 2.3 V. With the code held (ff_cold, code 182, operating points of the rf deck's circuit), vcc from 2.3 to 2.1 V moved the pair current by -2.77 % and the replica's current, read from its emitter resistor, by -0.58 %. With vb2 held by an ideal source the pair moved by -1.05 %. The rest came from vb2, a 0.78 divider of vcc: the pair's collector-emitter voltage fell from 0.865 to 0.710 V while the replica's stayed at 0.853 V. A vb2 riding on two diode-connected npn13G2 with a 0.11 step of the remaining supply above them moved 43 mV instead of 156 mV, and with the code held the pair moved by -1.54 % at ff_cold, -1.14 % at tt and -0.91 % at ss_hot (before -2.77, -1.83 and -1.24 %, tt and ss_hot at code 256). On the system bench it read -1.47 % at ff_cold, +1.50 % at ss_cold, +1.34 % at ss_hot and +0.72 % at tt (before -2.71, +2.16, +1.59 and +1.07 %), and the largest collector-emitter voltage over the run fell from 1.51 to 1.36 V, with the power-down rows held. It was taken back: the two self-heated diodes made the rf bench's transient operating point stop with 'timestep too small' on the first diode in three of 68 runs (ss_cold nominal and samples 5 and 9) and in ff_cold sample 15 of another run, at step settings that converge on the divider. The divider stays, and the wider margin is listed in signoff/pending.
+- **Collector current moved with vcc (wake_supply).** wake_supply read -2.71 % at ff_cold, while the DAC current moves about 0.5 % over 2.1 to 2.3 V. With the code held (ff_cold, code 182, operating points of the rf deck's circuit), vcc from 2.3 to 2.1 V moved the pair current by -2.77 % and the replica's current, read from its emitter resistor, by -0.58 %. With vb2 held by an ideal source the pair moved by -1.05 %. The rest came from vb2, a 0.78 divider of vcc: the pair's collector-emitter voltage fell from 0.865 to 0.710 V while the replica's stayed at 0.853 V. A vb2 riding on two diode-connected npn13G2 with a 0.11 step of the remaining supply above them moved 43 mV instead of 156 mV, and with the code held the pair moved by -1.54 % at ff_cold, -1.14 % at tt and -0.91 % at ss_hot (before -2.77, -1.83 and -1.24 %, tt and ss_hot at code 256). On the system bench it read -1.47 % at ff_cold, +1.50 % at ss_cold, +1.34 % at ss_hot and +0.72 % at tt (before -2.71, +2.16, +1.59 and +1.07 %), and the largest collector-emitter voltage over the run fell from 1.51 to 1.36 V, with the power-down rows held. It was taken back: the two self-heated diodes made the rf bench's transient operating point stop with 'timestep too small' on the first diode in three of 68 runs (ss_cold nominal and samples 5 and 9) and in ff_cold sample 15 of another run, at step settings that converge on the divider. vb2 now comes from a shunt of two sg13_hv_nmos, a wide device that sinks the feed current and sees vb2 through a diode-connected level shift. It moves 27 to 40 mV over the supply range (hand runs of the cell alone), carries no thermal node, and gave wake_supply of +0.68 % at tt, +1.44 % at ss_cold, +1.34 % at ss_hot and -1.27 % at ff_cold (system bench), with every rf run at the four corners and 16 samples giving a figure.
 
 ## DAC and reference
 
