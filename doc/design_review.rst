@@ -62,8 +62,10 @@ extracted layout, and "not yet run" means exactly that.
      - moderate
      - The search waits for en_ack. Every level_up output is low while vddl is absent, by a
        detector that pulls the latch down.
-     - Block bench ``level_power_tb`` at four corners and two crossings. System runs with
-       either supply 2 us late are not yet run.
+     - Block bench ``level_power_tb`` at four corners and two crossings. ``make
+       supply-order`` at tt only (schematic with extracted core and DAC): with vcc 2 us late
+       and with vddl 2 us late the search ends with done on code 254, the pair current
+       0.31 % low, and no HBT of the core above 1.27 V.
    * - 7
      - The running bench clock costs about 30 uA in power-down.
      - moderate
@@ -123,9 +125,11 @@ extracted layout, and "not yet run" means exactly that.
        en_ack low until vcc passes about 1.88 V. level_down now returns good instead of
        ena. This changes the plan, where en_ack was ena brought back.
      - ``vcc_good`` block bench rows (threshold 1.86 to 1.91 V over the corners, delay
-       6.2 to 14.0 ns, 8.3 to 17.4 uA on, under 0.2 nA off). ``make supply-order`` at tt:
-       with either supply 2 us late the search ends with done on code 255 and the pair
-       current 0.04 % low (before: code 384 and +77.7 % with vddl first).
+       6.2 to 14.0 ns, 8.3 to 17.4 uA on, under 0.2 nA off). ``make supply-order`` at tt
+       with the MOS-shunt vb2: with either supply 2 us late the search ends with done on
+       code 254 and the pair current 0.31 % low, and the largest collector-emitter voltage
+       is 1.27 V with vddl late and 1.19 V with vcc late (before the detector: code 384 and
+       +77.7 % with vddl first).
    * - R6
      - A cal edge during power-down starts a search at the next enable and loses the
        retained code.
