@@ -49,7 +49,7 @@ Every figure below comes from the clean-clone CI run of this version (`signoff r
 | Bases in power-down (mV) | at most 50 | 0.49 | 0.34 | 2.20 | 0.19 | powerdown |
 | Power-down current at 85 C (uA, stretch) | at most 1 | 0.15 | 0.14 | 0.14 | 0.27 | powerdown |
 
-Lb's series loss is the largest noise contributor: 36.6 % of the band's output noise at tt and 28.8 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, 60 of the 64 samples at the four corners put the collector current within -0.77 and +0.94 % of target. The other four give no figure, because ngspice's transient operating point stops with 'timestep too small' (signoff/pending). With iref open, err rises and done stays low at every corner.
+Lb's series loss is the largest noise contributor: 36.6 % of the band's output noise at tt and 28.8 % at ss_hot (rf, `noise_lb_pct`). Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.01 and +0.80 % of target, with a mean of -0.05 % and a standard deviation of 0.42 %, and every seed gives a figure. In one seed no transient-op setting brought S21 within 0.05 dB of the tone (signoff/pending). With iref open, err rises and done stays low at every corner.
 
 The small-signal figures are taken on an operating point that the bench checks. ngspice hands .sp and .noise the state of its transient operating point's last time steps, which can put S21 tenths of a dB to several dB low, so the rf bench first measures the gain of a 13 GHz transient tone, then runs .sp under up to eight transient-op settings until S21 at 13 GHz lies within 0.05 dB of that gain, and runs .noise under the setting that agreed. It also reads the operating points that .sp and .noise used against the search's own. The failure notes in doc/failures.md give the measurements.
 
