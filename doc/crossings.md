@@ -7,7 +7,7 @@ Each block's shortest bench was run once at two crossings of the specification's
 | Slow and cold | ss, resistors, capacitors and HBTs wcs | -40 C | 2.3 V | 1.08 V |
 | Fast and hot | ff, resistors, capacitors and HBTs bcs | 85 C | 2.1 V | 1.08 V |
 
-The figures below come from those runs (`signoff sim` with `--at`, build/crossings). The rf bench simulates the extracted lna_core. The DAC was still the schematic in these runs, and the rest of the circuit is schematic throughout.
+The figures below come from those runs (`signoff sim` with `--at`, build/crossings), made on the circuit with the vcc_good detector and the MOS-shunt vb2. The rf and dac_wake benches simulate the extracted lna_core and DAC, and the rest of the circuit is schematic throughout.
 
 ## Results
 
@@ -19,17 +19,17 @@ The figures below come from those runs (`signoff sim` with `--at`, build/crossin
 | level | wrong levels | 0 | 0 | 0 |
 | level | slowest level_up edge | 0.93 ns | 0.69 ns | 2 ns |
 | level_power | level_up output with vddl absent | 0.046 V | 0.057 V | 0.2 V |
-| dac_wake | DAC current within 2 % after the en edge | 43.5 ns | 45.4 ns | no row |
+| dac_wake | DAC current within 2 % after the en edge | 45.7 ns | 45.8 ns | no row |
 | bias | start-up error | -4.4e-5 % | 7.9e-5 % | +-1 % |
-| bias | phase margin | 83.2 deg | 86.3 deg | 45 deg |
-| rf | code | 249 | 225 | |
-| rf | collector current after calibration | -0.34 % | -0.04 % | +-5 % |
-| rf | S21, least in band | 15.53 dB | 15.93 dB | 12 dB |
-| rf | noise figure, greatest in band | 2.10 dB | 2.45 dB | 4.0 dB |
-| rf | S11, greatest in band | -12.29 dB | -11.61 dB | -7 dB |
+| bias | phase margin | 82.8 deg | 85.5 deg | 45 deg |
+| rf | code | 247 | 225 | |
+| rf | collector current after calibration | -0.36 % | -0.20 % | +-5 % |
+| rf | S21, least in band | 15.55 dB | 15.85 dB | 12 dB |
+| rf | noise figure, greatest in band | 2.08 dB | 2.46 dB | 4.0 dB |
+| rf | S11, greatest in band | -12.64 dB | -11.87 dB | -7 dB |
 | rf | mu, least | 1.064 | 1.077 | 1 |
-| rf | tone gain less S21 at 13 GHz | -0.019 dB | -0.011 dB | +-0.3 dB |
-| rf | collector-emitter voltage | 1.14 V | 1.00 V | 1.5 V |
+| rf | S21 at 13 GHz less tone gain | -0.028 dB | -0.044 dB | +-0.3 dB |
+| rf | collector-emitter voltage | 0.99 V | 1.06 V | 1.5 V |
 | vcc_good | threshold, vcc rising | 1.879 V | 1.882 V | 1.75 to 2.0 V |
 | vcc_good | threshold, vcc falling | 1.874 V | 1.878 V | 1.75 to 2.0 V |
 | vcc_good | enable to good | 10.3 ns | 7.9 ns | 20 ns |
@@ -37,7 +37,7 @@ The figures below come from those runs (`signoff sim` with `--at`, build/crossin
 | vcc_good | current, disabled | 0.10 nA | 0.17 nA | 10 nA |
 | vcc_good | HBT collector-emitter voltage | 0.87 V | 0.67 V | 1.5 V |
 
-Every block worked and every row held at both crossings. The rf runs used the small-signal ramp in 40 ns steps, which was later shortened to 30 ns because it failed at the nominal ff_cold corner. The dac_compliance bench holds vcc at 2.1 V by design and was replaced by dac_wake for the DAC's crossing. The vcc_good bench was added later with the detector and was run alone at both crossings, without vddl, which its deck does not use. The other rows above come from the circuit before the vcc_good detector and before the rf bench's present operating-point settings, and were not run again.
+Every block worked and every row held at both crossings. The dac_compliance bench holds vcc at 2.1 V by design and was replaced by dac_wake for the DAC's crossing. The vcc_good deck uses no vddl, so its crossings set vcc and temperature only.
 
 ## Not run
 
