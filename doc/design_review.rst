@@ -221,5 +221,6 @@ extracted layout, and "not yet run" means exactly that.
        merged into m= and the dummies dropped, every capacitor kept (signoff's
        ``extracted`` path), which keeps its rf run at the schematic's time instead of six
        times longer.
-     - The clean-clone CI run of this work (see the closing record of the run).
+     - The clean-clone CI run with lna_core and the DAC extracted and all 68 rf runs took
+       28 min 13 s on 8 cores (195 min of CPU time).
 

@@ -28,28 +28,28 @@ Every figure below comes from the clean-clone CI run of this version (`signoff r
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| S21, least over 12 to 14 GHz (dB) | at least 12 | 15.66 | 15.36 | 13.50 | 17.54 | rf |
-| Noise figure, greatest over 12 to 14 GHz (dB) | at most 4.0 | 2.34 | 2.12 | 3.22 | 1.64 | rf (.noise) |
-| S11, greatest over 12 to 14 GHz (dB) | at most -7 | -14.45 | -11.80 | -9.35 | -9.50 | rf |
+| S21, least over 12 to 14 GHz (dB) | at least 12 | 15.66 | 15.53 | 13.59 | 17.51 | rf |
+| Noise figure, greatest over 12 to 14 GHz (dB) | at most 4.0 | 2.34 | 2.08 | 3.17 | 1.65 | rf (.noise) |
+| S11, greatest over 12 to 14 GHz (dB) | at most -7 | -14.64 | -12.42 | -9.74 | -9.64 | rf |
 | mu, least over 0.1 to 40 GHz | at least 1 | 1.070 | 1.064 | 1.063 | 1.078 | rf |
-| Gain of a 13 GHz transient tone (dB) | | 16.63 | 16.55 | 14.70 | 18.20 | rf |
-| S21 at 13 GHz (dB) | | 16.64 | 16.50 | 14.72 | 18.20 | rf |
-| Collector-emitter voltage, enabled (V) | at most 1.5 | 1.07 | 1.08 | 0.98 | 1.17 | rf |
-| Final code | | 255 | 253 | 320 | 182 | rf |
-| Collector current after calibration (%) | within 5 | -0.05 | +0.07 | +0.13 | -0.77 | rf |
-| Collector current after the clocked search (%) | within 5 | -0.04 | +0.08 | | -0.77 | system |
-| Calibration time (us) | at most 2 | 1.605 | 1.605 | | 1.605 | system |
-| Gain of a 13 GHz tone, whole circuit (dB) | at least 12 | 16.61 | 16.53 | | 18.18 | system |
-| Wake-up error 100 ns after enable (%) | within 5 | +0.13 | -0.44 | | +0.04 | system |
-| Wake-up error with vcc moved to the other end of its range (%) | within 5 | +1.07 | +2.16 | | -2.71 | system |
-| Time to settle within 5 % after enable (ns) | at most 60 | 51.1 | 56.5 | | 41.7 | system |
-| Largest collector-emitter voltage over the run (V) | at most 1.6 | 1.35 | 1.51 | | 1.45 | system |
-| Total power (mW) | at most 24 at tt | 13.90 | 12.89 | | 14.60 | system |
-| Collector-emitter voltage in power-down (V) | at most 1.5 | 0.27 | 0.34 | 0.18 | 0.29 | powerdown |
-| Bases in power-down (mV) | at most 50 | 0.49 | 0.34 | 2.20 | 0.19 | powerdown |
-| Power-down current at 85 C (uA, stretch) | at most 1 | 0.15 | 0.14 | 0.14 | 0.27 | powerdown |
+| Gain of a 13 GHz transient tone (dB) | | 16.65 | 16.66 | 14.81 | 18.19 | rf |
+| S21 at 13 GHz (dB) | | 16.63 | 16.66 | 14.79 | 18.18 | rf |
+| Collector-emitter voltage, enabled (V) | at most 1.5 | 1.02 | 0.95 | 0.94 | 1.25 | rf |
+| Final code | | 254 | 250 | 319 | 183 | rf |
+| Collector current after calibration (%) | within 5 | -0.08 | +0.12 | +0.23 | -0.41 | rf |
+| Collector current after the clocked search (%) | within 5 | -0.31 | -0.02 | +0.14 | -0.78 | system |
+| Calibration time (us) | at most 2 | 1.605 | 1.605 | 1.605 | 1.605 | system |
+| Gain of a 13 GHz tone, whole circuit (dB) | at least 12 | 16.62 | 16.64 | 14.78 | 18.17 | system |
+| Wake-up error 100 ns after enable (%) | within 5 | +0.12 | -0.45 | -0.19 | +0.04 | system |
+| Wake-up error with vcc moved to the other end of its range (%) | within 5 | +0.68 | +1.44 | +1.34 | -1.27 | system |
+| Time to settle within 5 % after enable (ns) | at most 60 | 47.5 | 55.4 | 57.5 | 42.4 | system |
+| Largest collector-emitter voltage over the run (V) | at most 1.6 | 1.31 | 1.33 | 1.42 | 1.44 | system |
+| Total power (mW) | at most 24 at tt | 13.79 | 12.40 | 12.98 | 14.84 | system |
+| Collector-emitter voltage in power-down (V) | at most 1.5 | 0.25 | 0.31 | 0.22 | 0.28 | powerdown |
+| Bases in power-down (mV) | at most 50 | 0.48 | 0.33 | 4.16 | 0.19 | powerdown |
+| Power-down current at 85 C (uA, stretch) | at most 1 | 0.16 | 0.14 | 0.14 | 0.27 | powerdown |
 
-Lb's series loss is the largest noise contributor: 36.6 % of the band's output noise at tt and 28.8 % at ss_hot (rf, `noise_lb_pct`). Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.01 and +0.80 % of target, with a mean of -0.05 % and a standard deviation of 0.42 %, and every seed gives a figure. In one seed no transient-op setting brought S21 within 0.05 dB of the tone (signoff/pending). With iref open, err rises and done stays low at every corner.
+Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, all 64 samples at the four corners give a figure and put the collector current within -1.88 and +0.74 % of target, and S21 at 13 GHz lies within 0.05 dB of the tone in each. Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.01 and +0.80 % of target, with a mean of -0.05 % and a standard deviation of 0.42 %, and every seed gives a figure. In one seed no transient-op setting brought S21 within 0.05 dB of the tone (signoff/pending). With iref open, err rises and done stays low at every corner.
 
 The small-signal figures are taken on an operating point that the bench checks. ngspice hands .sp and .noise the state of its transient operating point's last time steps, which can put S21 tenths of a dB to several dB low, so the rf bench first measures the gain of a 13 GHz transient tone, then runs .sp under up to eight transient-op settings until S21 at 13 GHz lies within 0.05 dB of that gain, and runs .noise under the setting that agreed. It also reads the operating points that .sp and .noise used against the search's own. The failure notes in doc/failures.md give the measurements.
 

@@ -47,3 +47,4 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Transient operating point inside a transient (corrected).** An earlier note said that the ramp inside tran converged only after a failed gmin or source stepping attempt, because the attempt leaves a shunt on every node. The ramp was the trouble: without it, and with 1 nS on every node, the transient op converges with no attempt ahead of it (see above).
 - **CPU time of the rf run.** The first rf run took 132 s at tt: every operating point tried Newton, both gmin methods and source stepping before the ramp. A 13 GHz tone left running on port 1 during the search made each 5 ns strobe transient take about 1300 time steps. The tone is now raised only for its own run, and the rf run takes 57 to 80 s at tt (8-core machine shared with other runs).
 - **Noise figure with per-device contributions.** A .noise run with one summary over its 21 points keeps a single row in its spectrum, so the band's largest noise figure read 2.94 instead of 3.21 dB at ss_hot. The bench asks for a summary at every point, which keeps the spectrum whole.
+- **Blocks missing from the drawn configurations.** After the vcc_good detector went into the top level, the rf runs of the lna_core and dac configurations stopped with 'unknown subckt' on its instance, because their block lists did not name it. The main configuration's runs were unaffected. Both lists now name vcc_good.
