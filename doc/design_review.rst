@@ -208,8 +208,8 @@ extracted layout, and "not yet run" means exactly that.
        follower and the preset until the core carries current. A resistor in series with
        the loop capacitor adds a zero. The bias bench takes en and enb from a level_up.
      - ``bias_startup``, ``bias_stability`` and ``wake_settle`` rows. Phase margin 88 deg
-       at tt, 98 at ss_hot. Pair current within 5 % after 52.7 ns at tt, 56.3 at ss_cold,
-       58.6 at ss_hot and 43.0 at ff_cold (system). The DAC current alone reaches 2 % in
+       at tt, 98 at ss_hot. Pair current within 5 % after 47.5 ns at tt, 55.4 at ss_cold,
+       57.5 at ss_hot and 42.4 at ff_cold (system, clean-clone CI run). The DAC current alone reaches 2 % in
        34.8 ns at tt and 43 to 71 ns elsewhere, with peaks of +25 to +56 % (listed in
        signoff/pending).
    * - C5
