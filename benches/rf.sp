@@ -135,8 +135,13 @@ set trial = 0
 foreach step 5n 4n 4.5n 3n
   foreach meth gear trap
     if $accepted eq 0
+      if $trial gt 0
+        destroy all
+      end
       let next_trial = $trial + 1
       set trial = "$&next_trial"
+      set kept_step = $step
+      set kept_method = $meth
       reset
       opset
       optran 0 0 0 $step 1.25u 0
@@ -147,21 +152,12 @@ foreach step 5n 4n 4.5n 3n
       let s21_13g = vecmax(db(s_2_1)*at_13g - 1000*(1 - at_13g))
       let sp_error = s21_13g - $tone_ref
       if abs(sp_error) le 0.05
-        set accepted = $trial
-      end
-      if $trial eq 8
-        set accepted = 8
-      end
-      if $accepted eq 0
-        destroy all
-      else
-        set kept_step = $step
-        set kept_method = $meth
+        set accepted = 1
       end
     end
   end
 end
-echo "small_signal_setting = $accepted"
+echo "small_signal_setting = $trial"
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
 let mu_min = vecmin(mu)
