@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 BENCHES := rf system powerdown
 
-.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch supply-order clean
+.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order clean
 
 all: rtl sim
 
@@ -93,6 +93,17 @@ supply-order: rtl
 # 100 mismatch seeds of the calibrated current at the typical corner
 mismatch: rtl
 	$(SIGNOFF) sim signoff/dewbeam.toml rf --corner tt --samples 100 --out build/mismatch
+
+# 16 mismatch samples of the vcc_good detector at each corner; the first two lines of each
+# log give the figures of the typical run and the spread over the samples
+vcc-good-mismatch:
+	@mkdir -p build/vcc_good_mismatch
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	  echo "== vcc_good at $$corner, 16 samples"; \
+	  $(SIGNOFF) sim signoff/dewbeam.toml vcc_good --corner $$corner --samples 16 \
+	    --out build/vcc_good_mismatch/$$corner > build/vcc_good_mismatch/$$corner.log 2>&1 || { tail -n 12 build/vcc_good_mismatch/$$corner.log; exit 1; }; \
+	  head -n 2 build/vcc_good_mismatch/$$corner.log; \
+	done
 
 clean:
 	rm -rf build spec

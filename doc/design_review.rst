@@ -121,11 +121,14 @@ extracted layout, and "not yet run" means exactly that.
      - en_ack proves only that the level shifters pass, not that vcc is high enough to
        calibrate.
      - moderate
-     - A vcc_good detector, a bandgap comparator of one npn13G2 against eight, holds
+     - A vcc_good detector, a bandgap comparator of two npn13G2 units against 48, holds
        en_ack low until vcc passes about 1.88 V. level_down now returns good instead of
-       ena. This changes the plan, where en_ack was ena brought back.
-     - ``vcc_good`` block bench rows (threshold 1.86 to 1.91 V over the corners, delay
-       6.2 to 14.0 ns, 8.3 to 17.4 uA on, under 0.2 nA off). ``make supply-order`` at tt
+       ena. This changes the plan, where en_ack was ena brought back. The first detector
+       (one unit against eight) spread from 1.787 to 2.048 V over mismatch; the present
+       one averages the HBTs' area spread over fifty instances.
+     - ``vcc_good`` block bench rows, ``make vcc-good-mismatch`` (threshold 1.860 to
+       1.887 V over the corners, 1.808 to 1.951 V over 16 samples a corner, delay 9.1 to
+       17.0 ns, 9.0 to 14.8 uA on, under 0.4 nA off). ``make supply-order`` at tt
        with the MOS-shunt vb2: with either supply 2 us late the search ends with done on
        code 254 and the pair current 0.31 % low, and the largest collector-emitter voltage
        is 1.27 V with vddl late and 1.19 V with vcc late (before the detector: code 384 and

@@ -51,6 +51,8 @@ Every figure below comes from the clean-clone CI run of this version (`signoff r
 
 Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, all 64 samples at the four corners give a figure and put the collector current within -1.88 and +0.74 % of target, and S21 at 13 GHz lies within 0.05 dB of the tone in each. Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.01 and +0.80 % of target, with a mean of -0.05 % and a standard deviation of 0.42 %, and every seed gives a figure. In one seed no transient-op setting brought S21 within 0.05 dB of the tone (signoff/pending). With iref open, err rises and done stays low at every corner.
 
+Over 16 mismatch samples at each corner (`make vcc-good-mismatch`, schematic of the detector alone) the vcc_good threshold with vcc rising lies within 1.808 and 1.951 V, with a sigma of 27 mV at ff_cold and ss_cold, 31 mV at tt and 36 mV at ss_hot. Three sigmas about the typical run reach 1.780 V at ff_cold and 1.994 V at ss_hot, 106 mV below the least supply of 2.1 V. In every sample good comes within 17.0 ns of ena and stays below 0.2 mV with vcc at 1.75 V. The first detector spread from 1.787 to 2.048 V over the same count of samples (doc/failures.md).
+
 The small-signal figures are taken on an operating point that the bench checks. ngspice hands .sp and .noise the state of its transient operating point's last time steps, which can put S21 tenths of a dB to several dB low, so the rf bench first measures the gain of a 13 GHz transient tone, then runs .sp under up to eight transient-op settings until S21 at 13 GHz lies within 0.05 dB of that gain, and runs .noise under the setting that agreed. It also reads the operating points that .sp and .noise used against the search's own. The failure notes in doc/failures.md give the measurements.
 
 ## Sign-off
@@ -71,6 +73,7 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 | `make crossings` | Runs each block's shortest bench at slow and cold with vcc 2.3 V and at fast and hot with vcc 2.1 V, vddl 1.08 V (results in doc/crossings.md) |
 | `make supply-order` | Runs the whole circuit with each supply ramped 2 us after the other |
 | `make mismatch` | Runs the rf bench over 100 mismatch seeds at tt |
+| `make vcc-good-mismatch` | Runs the vcc_good bench over 16 mismatch samples at each of the four corners |
 | `make logic` | Runs the calibration-logic bench in Icarus |
 
 `make CORNER=ss_hot` runs the benches at another corner.
@@ -94,7 +97,7 @@ The analog part is the subcircuit `dewbeam` in `cells/dewbeam.sp`, whose logic-s
 
 ## Calibration sequence
 
-After reset the first high level on en starts a search. The logic applies code 256 and raises en_a together, waits for en_ack, then 8 clocks. en_ack is en_a returned through level_up, a vcc detector and level_down, so it stays low until vcc has passed about 1.88 V (`cells/vcc_good.sp`, a bandgap comparator of one npn13G2 against eight). A search therefore never starts on a supply that is still ramping, whichever supply comes up first. For each bit from the top it sets the bit, waits 5 clocks, strobes the comparator for one clock and reads it on the next, and keeps the bit while vsense lies above vref. Two clocks after the last read it raises done, or err at either end of the range. en low during a search aborts it. Once done is high, en drives en_a through gates alone.
+After reset the first high level on en starts a search. The logic applies code 256 and raises en_a together, waits for en_ack, then 8 clocks. en_ack is en_a returned through level_up, a vcc detector and level_down, so it stays low until vcc has passed about 1.88 V (`cells/vcc_good.sp`, a bandgap comparator of two npn13G2 units against 48). A search therefore never starts on a supply that is still ramping, whichever supply comes up first. For each bit from the top it sets the bit, waits 5 clocks, strobes the comparator for one clock and reads it on the next, and keeps the bit while vsense lies above vref. Two clocks after the last read it raises done, or err at either end of the range. en low during a search aborts it. Once done is high, en drives en_a through gates alone.
 
 ## Layout of the repository
 

@@ -33,6 +33,13 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Comparator memory.** An SR latch wired straight to the StrongARM outputs loaded them unequally with its stored state, so -0.5 mV after +0.5 mV still read 1. Equal inverters now buffer both outputs into a NOR latch.
 - **Kickback.** The StrongARM kick reached the 4 kohm vref node through both preamplifier stages (4.3 mV). Cascodes on the second stage and a smaller StrongARM pair brought it to 0.05 to 0.4 mV.
 
+## vcc detector
+
+- **Threshold spread over mismatch.** The first detector, one npn13G2 against eight under a 1u by 0.5u PMOS mirror, held its threshold within 1.86 to 1.91 V at the four corners, but over 16 mismatch samples a corner (signoff sim of the vcc_good bench) it spread from 1.787 to 2.048 V, a sigma of 55 to 72 mV. Hand-run DC sweeps of the cell with the kit's mismatch on for one kind of device at a time (40 samples at tt) put 38 mV of sigma on the HBTs, whose area the kit draws with a 10 % sigma for every instance whatever its Nx, 43 mV on the MOS, of which 39 mV is the mirror, and 9 mV on the resistors. Three attempts:
+  1. A 2u by 4u mirror cut the sigma to 44 mV at tt but made good 29 ns late against 20 ns. Taken back.
+  2. A 3u by 2u mirror, whose current mismatch falls as 1/L at a fixed current, cut the mirror's part to 9 mV, and good came within 17.8 ns. The HBTs' part remained: over 24 DC samples a corner the sigma was 33 to 50 mV, and one sample at ss_hot reached 2.003 V. Not kept alone.
+  3. Two units against 48 (ratio 24) average the HBT spread over more instances and, with 82 mV in place of 54 mV of delta Vbe, need a third less gain: the HBTs' part fell to 25 mV at ss_hot. In the first arrangement sense carried the 48 collectors, and good took 27 to 66 ns at ss_cold. Neither a larger speed-up capacitor, which raised good with vcc at 1.75 V, nor a precharge of the 48 collectors mended it. The mirror is now turned round: its diode takes the 48 units and its output feeds sense on the two-unit side, so sense carries two collectors and falls when vcc is above the threshold. The mirror node is pulled low while hold is up, so it settles from below and sense stays high until it has, and a PMOS gated by bias holds sense at vcc in power-down. With a 2u by 1u mirror and the speed-up capacitor moved to the switched top of the divider, good came within 15.5 ns at ss_cold, and the sigma over 16 samples was 29 to 37 mV. But one of the 16 samples at ss_hot raised good for about 80 ns with vcc at 1.75 V: the tap, with fifty bases on it, first overshoots by about 15 %, then sags as the charge that its step put on the emitters drains, and recovers on the divider's time constant. A divider of half the resistance kept a nominal part's good low with vcc 2 % below its threshold at every corner, but the crossing at ff and 85 C then drew 22.1 uA against the 20 uA row (make crossings). 2.7 uA of it was the first inverter, whose NMOS conducted with sense at its low level of about 0.5 V. That NMOS now stands on a diode, and the divider is 0.75 um wide (two thirds of the first one's resistance) with a 10.5u speed-up capacitor. Over 16 samples a corner (make vcc-good-mismatch) the threshold now lies within 1.808 and 1.951 V with a sigma of 27 to 36 mV, good comes within 17.0 ns, and good stays below 0.2 mV with vcc at 1.75 V in every sample.
+
 ## Logic
 
 - **en_a on code 0.** en_a stayed high for two clocks after a search that ended at 0. The active flag is now set from the final code at the last read.
@@ -47,4 +54,6 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Transient operating point inside a transient (corrected).** An earlier note said that the ramp inside tran converged only after a failed gmin or source stepping attempt, because the attempt leaves a shunt on every node. The ramp was the trouble: without it, and with 1 nS on every node, the transient op converges with no attempt ahead of it (see above).
 - **CPU time of the rf run.** The first rf run took 132 s at tt: every operating point tried Newton, both gmin methods and source stepping before the ramp. A 13 GHz tone left running on port 1 during the search made each 5 ns strobe transient take about 1300 time steps. The tone is now raised only for its own run, and the rf run takes 57 to 80 s at tt (8-core machine shared with other runs).
 - **Noise figure with per-device contributions.** A .noise run with one summary over its 21 points keeps a single row in its spectrum, so the band's largest noise figure read 2.94 instead of 3.21 dB at ss_hot. The bench asks for a summary at every point, which keeps the spectrum whole.
+- **Newton from zero on the new vcc detector.** With fifty HBTs and the mirror turned round, Newton from all nodes at zero left NaN on the detector's nodes in power-down at ss_cold in every run and at ff_cold in 10 of 17, and gmin stepping, source stepping and the transient op that followed then failed from that state. Which runs failed changed with single devices added or taken away, and turning the HBTs' self-heating off did not mend it. The same decks converge when the transient op runs first with no Newton attempt, as in the rf bench, and the vcc_good bench now does that. The system deck at ss_cold, with the default op, needed gmin stepping and gave the same figures as before the change (wake_settle 55.0 ns).
+- **Slow vcc_good bench.** With fifty HBTs one run of the bench took about 4 minutes of CPU, because its 211 us ramp ran at the 2 ns steps that the enable delay needs. The bench now runs the enable steps in a 10 us transient with 2 ns steps and the ramp in a second one with 20 ns steps (0.5 mV of vcc a step), on the same circuit and mismatch draw: 35 s a run. At tt, where Newton converged, on the cell of the third attempt before its divider changed, this bench and the transient op together left the thresholds and the delay of the earlier bench unchanged to 0.1 mV and 0.01 ns, and moved the power-down current from 0.114 to 0.126 nA, since nearly floating nodes settle slowly at that level.
 - **Blocks missing from the drawn configurations.** After the vcc_good detector went into the top level, the rf runs of the lna_core and dac configurations stopped with 'unknown subckt' on its instance, because their block lists did not name it. The main configuration's runs were unaffected. Both lists now name vcc_good.
