@@ -125,14 +125,14 @@ destroy all
 * S-parameters on a 0.1 GHz grid, 0.1 to 40 GHz
 * The small-signal state that ngspice keeps after its transient op carries the last time
 * steps, so S21 can land tenths of a dB to several dB off in a few runs, and always below
-* the tone. Ten transient-op settings (5, 4, 4.5, 3 and 3.5 ns steps, each with Gear and then
-* trapezoidal integration) are tried in turn until S21 at 13 GHz lies within 0.05 dB of the
+* the tone. Twelve transient-op settings (5, 4, 4.5, 3, 3.5 and 8 ns steps, each with Gear and
+* then trapezoidal integration) are tried in turn until S21 at 13 GHz lies within 0.05 dB of the
 * tone; the last one is kept if none does, and tone_error_db then shows the miss. Steps of
 * 15 ns or more, which spoil the state less, failed to converge in some samples on the
 * self-heated HBTs of the bias and vcc detector.
 set accepted = 0
 set trial = 0
-foreach step 5n 4n 4.5n 3n 3.5n
+foreach step 5n 4n 4.5n 3n 3.5n 8n
   foreach meth gear trap
     if $accepted eq 0
       if $trial gt 0

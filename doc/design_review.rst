@@ -147,7 +147,7 @@ extracted layout, and "not yet run" means exactly that.
      - ngspice takes the small-signal conductances from the transient operating point's
        last time steps, not from a DC solution, and no single step setting gave the right
        S21 in every run. The bench measures a 13 GHz transient tone first and tries up to
-       eight transient-op settings until S21 at 13 GHz lies within 0.05 dB of it, and
+       twelve transient-op settings until S21 at 13 GHz lies within 0.05 dB of it, and
        .noise uses the kept setting. The operating points that .sp and .noise used are
        read against the search's own. The transient op runs without a supply ramp and with
        no Newton or gmin attempt ahead of it, which removed the runs without a figure. The

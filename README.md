@@ -49,11 +49,11 @@ Every figure below comes from the clean-clone CI run of this version (`signoff r
 | Bases in power-down (mV) | at most 50 | 0.48 | 0.33 | 4.16 | 0.19 | powerdown |
 | Power-down current at 85 C (uA, stretch) | at most 1 | 0.16 | 0.14 | 0.14 | 0.27 | powerdown |
 
-Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, all 64 samples at the four corners give a figure and put the collector current within -1.88 and +0.74 % of target, and S21 at 13 GHz lies within 0.05 dB of the tone in each. Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.01 and +0.80 % of target, with a mean of -0.05 % and a standard deviation of 0.42 %, and every seed gives a figure. In one seed no transient-op setting brought S21 within 0.05 dB of the tone (signoff/pending). With iref open, err rises and done stays low at every corner.
+Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, all 64 samples at the four corners give a figure and put the collector current within -1.88 and +0.74 % of target, and S21 at 13 GHz lies within 0.05 dB of the tone in each. Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.14 and +0.81 % of target, with a mean of -0.10 % and a standard deviation of 0.42 %, every seed gives a figure, and in every seed S21 at 13 GHz lies within 0.05 dB of the tone. With iref open, err rises and done stays low at every corner.
 
 Over 16 mismatch samples at each corner (`make vcc-good-mismatch`, schematic of the detector alone) the vcc_good threshold with vcc rising lies within 1.808 and 1.951 V, with a sigma of 27 mV at ff_cold and ss_cold, 31 mV at tt and 36 mV at ss_hot. Three sigmas about the typical run reach 1.780 V at ff_cold and 1.994 V at ss_hot, 106 mV below the least supply of 2.1 V. In every sample good comes within 17.0 ns of ena and stays below 0.2 mV with vcc at 1.75 V. The first detector spread from 1.787 to 2.048 V over the same count of samples (doc/failures.md).
 
-The small-signal figures are taken on an operating point that the bench checks. ngspice hands .sp and .noise the state of its transient operating point's last time steps, which can put S21 tenths of a dB to several dB low, so the rf bench first measures the gain of a 13 GHz transient tone, then runs .sp under up to eight transient-op settings until S21 at 13 GHz lies within 0.05 dB of that gain, and runs .noise under the setting that agreed. It also reads the operating points that .sp and .noise used against the search's own. The failure notes in doc/failures.md give the measurements.
+The small-signal figures are taken on an operating point that the bench checks. ngspice hands .sp and .noise the state of its transient operating point's last time steps, which can put S21 tenths of a dB to several dB low, so the rf bench first measures the gain of a 13 GHz transient tone, then runs .sp under up to twelve transient-op settings until S21 at 13 GHz lies within 0.05 dB of that gain, and runs .noise under the setting that agreed. It also reads the operating points that .sp and .noise used against the search's own. The failure notes in doc/failures.md give the measurements.
 
 ## Sign-off
 

@@ -49,7 +49,7 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 
 - **Operating point.** Newton from all nodes at zero sends the self-heated HBTs' thermal nodes to NaN, and Newton, dynamic and true gmin stepping and source stepping all fail on the whole circuit, with the HBT self-heating switched off too. The amplifier alone, the DAC with its reference and the core, and each other block converge on their own. Every operating point of the rf bench therefore comes from ngspice's transient operating point.
 - **NaN ahead of the transient operating point.** Four of 64 mismatch runs of the clean-clone CI run gave no figure (ff_cold samples 2, 14 and 15, ss_cold sample 6). Each stopped at the first point of the transient operating point with 'timestep too small' on the first pair unit, just after ngspice reported NaN in the HBT temperature. The state handed to the transient op was already NaN: the two-step gmin ladder that ran and failed ahead of it left NaN on the thermal nodes in those samples. The same happened with a direct Newton attempt, because `optran 1 0 0` turns Newton back on when it is given after `option noopiter` (its first three entries override the options). A supply ramp without any attempt ahead of it failed at tt, code 256, and 10 ns steps without a ramp failed in ff_cold sample 15. The bench now runs `optran 0 0 0` with the supplies on from the start, 5 ns steps ahead of a transient, no gmin or source stepping, and 1 nS on every node (rshunt 1e9, which moves the current through the 4 kohm reference resistor by 0.0004 %). All 68 runs at the four corners with 16 samples each give a figure (rf, `signoff sim` runs r11 and r12 of this bench).
-- **Small-signal state after the transient operating point.** The first rf bench gave S21 of 17.72 dB with 5 ns ramp steps and 14.39 dB with 1 ns steps on the same code and collector current. The earlier note blamed the HBT self-heating, which was wrong: the same change moves S21 with self-heating off as well. The cause is in ngspice. Its transient operating point returns right after its last accepted time step, with no DC solution after it, and .sp and .noise take their HBT conductances from that state. With node voltages and collector currents equal to six digits, the first pair unit's gpi read 8.2e-6 S after trapezoidal 30 ns steps, 8.7e-6 S after Gear 10 ns steps and 2.28e-5 S after Gear 30 ns steps (ff_cold sample 6, code 167), and gmu 2.5e-8, 5.5e-8 and 8.8e-7 S. No setting was right in every run. Across seven decks, trapezoidal 30 ns steps put S21 at 13 GHz 6.8 dB low in one, Gear 30 ns steps 0.30 dB low in another and Gear 10 ns steps 0.37 dB low at tt, while the 13 GHz transient tone, which needs no small-signal state, gave the same gain under every setting to 0.001 dB. Steps of 15 ns or more spoil the state least but failed to converge in some samples, with 'timestep too small' on a self-heated HBT of the cascode bias diodes (tried, see above) or of the vcc_good detector (first unit of its pair, tt samples 6 and 7, ss_cold sample 1, 20 ns steps). In every run seen the wrong states put S21 below the tone, never above it: over ten settings from 2 to 4.5 ns steps, S21 at 13 GHz ranged from 13.62 to 14.79 dB against a tone of 14.82 dB (ss_hot sample 12) and from 17.29 to 18.18 dB against 18.20 dB (ff_cold), hand runs of the generated decks. The bench now measures the tone first and runs .sp under up to eight transient-op settings (5, 4, 4.5 and 3 ns steps, each with Gear and then trapezoidal integration) until S21 at 13 GHz lies within 0.05 dB of the tone, and .noise takes the setting that .sp kept. With the first four settings only, four of 68 runs found none within 0.05 dB (tt sample 12 by -0.51 dB, ss_cold sample 4 by -0.60 dB, ss_hot sample 12 by -0.11 dB, ff_cold by -0.07 dB, run r11). With eight, all 68 runs agree within 0.05 dB, 47 on the first setting and none beyond the seventh (run r12). The last setting is kept if none agrees, and its miss is printed as tone_error_db, which the row tone_agreement holds within 0.3 dB at every corner. small_signal_op holds the operating points that .sp and .noise used within 0.5 mV of the search's own (ngspice's keepopinfo).
+- **Small-signal state after the transient operating point.** The first rf bench gave S21 of 17.72 dB with 5 ns ramp steps and 14.39 dB with 1 ns steps on the same code and collector current. The earlier note blamed the HBT self-heating, which was wrong: the same change moves S21 with self-heating off as well. The cause is in ngspice. Its transient operating point returns right after its last accepted time step, with no DC solution after it, and .sp and .noise take their HBT conductances from that state. With node voltages and collector currents equal to six digits, the first pair unit's gpi read 8.2e-6 S after trapezoidal 30 ns steps, 8.7e-6 S after Gear 10 ns steps and 2.28e-5 S after Gear 30 ns steps (ff_cold sample 6, code 167), and gmu 2.5e-8, 5.5e-8 and 8.8e-7 S. No setting was right in every run. Across seven decks, trapezoidal 30 ns steps put S21 at 13 GHz 6.8 dB low in one, Gear 30 ns steps 0.30 dB low in another and Gear 10 ns steps 0.37 dB low at tt, while the 13 GHz transient tone, which needs no small-signal state, gave the same gain under every setting to 0.001 dB. Steps of 15 ns or more spoil the state least but failed to converge in some samples, with 'timestep too small' on a self-heated HBT of the cascode bias diodes (tried, see above) or of the vcc_good detector (first unit of its pair, tt samples 6 and 7, ss_cold sample 1, 20 ns steps). In every run seen the wrong states put S21 below the tone, never above it: over ten settings from 2 to 4.5 ns steps, S21 at 13 GHz ranged from 13.62 to 14.79 dB against a tone of 14.82 dB (ss_hot sample 12) and from 17.29 to 18.18 dB against 18.20 dB (ff_cold), hand runs of the generated decks. The bench now measures the tone first and runs .sp under up to eight transient-op settings (5, 4, 4.5 and 3 ns steps, each with Gear and then trapezoidal integration) until S21 at 13 GHz lies within 0.05 dB of the tone, and .noise takes the setting that .sp kept. With the first four settings only, four of 68 runs found none within 0.05 dB (tt sample 12 by -0.51 dB, ss_cold sample 4 by -0.60 dB, ss_hot sample 12 by -0.11 dB, ff_cold by -0.07 dB, run r11). With eight, all 68 runs agree within 0.05 dB, 47 on the first setting and none beyond the seventh (run r12). The last setting is kept if none agrees, and its miss is printed as tone_error_db, which the row tone_agreement holds within 0.3 dB at every corner. small_signal_op holds the operating points that .sp and .noise used within 0.5 mV of the search's own (ngspice's keepopinfo). Over 100 seeds at tt (make mismatch) with eight settings, one seed found none within 0.05 dB (-0.66 dB). After the vcc detector changed, and with it every seed's draw, 3.5 ns steps were added as settings 9 and 10: of 100 seeds one took setting 9, and two found none (-0.11 and -2.32 dB, samples 67 and 97). Hand runs of those two decks over six more step sizes found 8 ns with Gear within 0.05 dB in both (-0.036 and -0.008 dB), and 8 ns steps are now settings 11 and 12. With twelve settings all 100 seeds agree within 0.05 dB (make mismatch): 72 on the first setting, two on setting 11, none on 12.
 - **Sources left at zero after a ramped transient operating point.** After a transient whose operating point came from a supply ramp, the next analysis's operating point settled at once on a circuit with every source at zero, with no message (found when the search ran without a reset between trials). Every analysis of the rf bench follows a reset.
 - **Transient operating point inside a transient (corrected).** An earlier note said that the ramp inside tran converged only after a failed gmin or source stepping attempt, because the attempt leaves a shunt on every node. The ramp was the trouble: without it, and with 1 nS on every node, the transient op converges with no attempt ahead of it (see above).
 - **CPU time of the rf run.** The first rf run took 132 s at tt: every operating point tried Newton, both gmin methods and source stepping before the ramp. A 13 GHz tone left running on port 1 during the search made each 5 ns strobe transient take about 1300 time steps. The tone is now raised only for its own run, and the rf run takes 57 to 80 s at tt (8-core machine shared with other runs).
