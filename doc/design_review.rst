@@ -25,15 +25,15 @@ extracted layout, and "not yet run" means exactly that.
      - The comparator checks the pair's own collector current across Rs (40 ohm) against
        iref across Rr (4 kohm), both built from one rppd unit. The replica still sets the
        bias.
-     - ``ic_accuracy`` row (rf, 16 seeds at every corner in ``signoff run``). 62 of 64
-       seeds lie within -1.35 and +0.73 %, two give no figure (signoff/pending). The
-       100-seed run at tt outside CI is not yet run.
+     - ``ic_accuracy`` row (rf, 16 seeds at every corner in ``signoff run``, clean-clone
+       CI run): all 64 seeds give a figure within -1.52 and +0.92 %. ``make mismatch``
+       (100 seeds at tt): -1.14 to +0.81 %, sigma 0.42 %.
    * - 2
      - In power-down the collectors stay at vcc through Lc while the bases are grounded, so
        the cascode holds the full supply collector-emitter.
      - serious
      - An sg13_hv PMOS header opens vcc_core, and vcc_core is pulled to ground.
-     - ``vce_pd`` and ``pd_bases`` rows (powerdown). At tt: 0.32 V and 0.24 mV.
+     - ``vce_pd`` and ``pd_bases`` rows (powerdown). At tt: 0.25 V and 0.50 mV (clean-clone CI run).
    * - 3
      - Mode changes leave done high on a wrong code or restart the search (en dropped
        mid-search, iref absent, cal held high, asynchronous reset release).
@@ -41,21 +41,22 @@ extracted layout, and "not yet run" means exactly that.
      - Search only while enabled, abort on en low, act on a synchronised cal edge only
        when enabled and idle, raise err instead of done at either end of the code range,
        release reset on a clock edge.
-     - Logic bench (``failures = 0`` of 25,287 checks). The system run with iref absent
-       is not yet run.
+     - Logic bench (``failures = 0`` of 25,287 checks). iref_absent bench at the four
+       corners (rows ``iref_absent_err``, ``iref_absent_done``, ``iref_absent_vce``): err
+       rises and done stays low at every corner (clean-clone CI run).
    * - 4
      - The enable path ran through the synchroniser, which puts wake-up past 100 ns at
        ss_hot.
      - serious
      - Once done is high, en drives en_a through gates alone.
-     - ``wake`` row, en edge 1 ns after and 1 ns before a clock edge. At tt: -0.64 %.
+     - ``wake`` row, en edge 1 ns after and 1 ns before a clock edge. At tt: +0.13 % (clean-clone CI run).
    * - 5
      - A search with full-settle bit transients, and a 13 GHz tone over the whole system
        run, exceed the CI time.
      - serious
      - Each rf bit is an operating point and a 5 ns strobe transient. The system tone is
        gated to 5 ns.
-     - CPU time at tt: rf 132 s, system 217 s. The whole ``signoff run`` took 32 to 38 minutes on 8 cores. The ss_cold timing is not yet run.
+     - CI time, finding C5: the clean-clone CI run of all three configurations took 27 min 57 s on 8 cores.
    * - 6
      - With vddl first the search can run on a dead comparator. With vcc first the level
        shifters can enable the amplifier at any code.
@@ -70,13 +71,13 @@ extracted layout, and "not yet run" means exactly that.
      - The running bench clock costs about 30 uA in power-down.
      - moderate
      - The logic clock is gated with the kit's clock-gating cell while disabled and idle.
-     - ``pd_current`` stretch row (85 C): 0.11 uA at tt. The powerdown bench does not yet
+     - ``pd_current`` stretch row (85 C): 0.16 uA at tt (clean-clone CI run). The powerdown bench does not yet
        contain the synthesised logic.
    * - 8
      - With 8 bits the LSB reaches 1.2 % and a high draw at ss_hot saturates the DAC.
      - moderate
      - 9 bits with full scale about twice the nominal need.
-     - rf prints the final code (251 at tt). Corner codes come from ``signoff run``.
+     - rf prints the final code: 254 at tt, 250, 319 and 183 at ss_cold, ss_hot and ff_cold (clean-clone CI run).
    * - 9
      - The calibration time left out the strobe and read clocks.
      - moderate
@@ -96,13 +97,16 @@ extracted layout, and "not yet run" means exactly that.
      - dac_bias is a cascoded beta-multiplier reference with a start-up circuit and a
        regulated follower. The DAC current moves 0.5 % over the supply range.
      - ``wake_supply`` row of the project (system, third wake-up at the other end of the
-       supply range). At tt: +0.39 %.
+       supply range). At tt: +0.68 % (clean-clone CI run).
    * - R2
      - Noise figure and S11 are judged on the schematic only, while the requirement binds
        them on the extracted core.
      - moderate
      - The lna_core configuration will carry nf and s11 rows beside the locked s21 row.
-     - Not built yet (the core is not drawn). Listed in signoff/pending.
+     - The core is drawn and extracted. The main configuration's ``s21``, ``nf`` and
+       ``s11`` rows simulate the extracted core at every corner. The lna_core
+       configuration's own rows are not measured by signoff while undrawn blocks sit in
+       the rf deck, and are listed in signoff/pending with that reason.
    * - R3
      - No row checks the current that the clocked search reaches, so settling, comparator
        memory and kickback go unseen.
@@ -156,7 +160,8 @@ extracted layout, and "not yet run" means exactly that.
        bench (four corners, 16 samples each, extracted core and DAC): all 68 runs give a figure, S21
        at 13 GHz lies within 0.05 dB of the tone in every run, and the operating points
        of .sp and .noise lie within 0.015 mV of the search's own. The same held in the 68 runs
-       after vb2 moved to the MOS shunt.
+       after vb2 moved to the MOS shunt, and in the clean-clone CI run of the version with
+       twelve settings (largest miss 0.050 dB), and in 100 seeds of ``make mismatch``.
    * - C4
      - At ss_hot 5 fF more at the pair's base failed S11 and 1.2 ohm in series failed the
        noise figure. The top level carried no base load, and extraction of capacitance
@@ -210,9 +215,9 @@ extracted layout, and "not yet run" means exactly that.
      - The kick comes from a local inverse of enb, and a core-up detector holds the
        follower and the preset until the core carries current. A resistor in series with
        the loop capacitor adds a zero. The bias bench takes en and enb from a level_up.
-     - ``bias_startup``, ``bias_stability`` and ``wake_settle`` rows. Phase margin 88 deg
-       at tt, 98 at ss_hot. Pair current within 5 % after 47.5 ns at tt, 55.4 at ss_cold,
-       57.5 at ss_hot and 42.4 at ff_cold (system, clean-clone CI run). The DAC current alone reaches 2 % in
+     - ``bias_startup``, ``bias_stability`` and ``wake_settle`` rows. Phase margin 87 deg
+       at tt, 97 at ss_hot. Pair current within 5 % after 47.5 ns at tt, 55.4 at ss_cold,
+       57.6 at ss_hot and 42.3 at ff_cold (system, clean-clone CI run). The DAC current alone reaches 2 % in
        34.8 ns at tt and 43 to 71 ns elsewhere, with peaks of +25 to +56 % (listed in
        signoff/pending).
    * - C5
@@ -225,5 +230,5 @@ extracted layout, and "not yet run" means exactly that.
        ``extracted`` path), which keeps its rf run at the schematic's time instead of six
        times longer.
      - The clean-clone CI run with lna_core and the DAC extracted and all 68 rf runs took
-       28 min 13 s on 8 cores (195 min of CPU time).
+       27 min 57 s on 8 cores (version with the fifty-HBT vcc_good detector).
 

@@ -28,28 +28,28 @@ Every figure below comes from the clean-clone CI run of this version (`signoff r
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| S21, least over 12 to 14 GHz (dB) | at least 12 | 15.66 | 15.53 | 13.59 | 17.51 | rf |
+| S21, least over 12 to 14 GHz (dB) | at least 12 | 15.64 | 15.52 | 13.58 | 17.50 | rf |
 | Noise figure, greatest over 12 to 14 GHz (dB) | at most 4.0 | 2.34 | 2.08 | 3.17 | 1.65 | rf (.noise) |
-| S11, greatest over 12 to 14 GHz (dB) | at most -7 | -14.64 | -12.42 | -9.74 | -9.64 | rf |
+| S11, greatest over 12 to 14 GHz (dB) | at most -7 | -14.65 | -12.43 | -9.74 | -9.66 | rf |
 | mu, least over 0.1 to 40 GHz | at least 1 | 1.070 | 1.064 | 1.063 | 1.078 | rf |
 | Gain of a 13 GHz transient tone (dB) | | 16.65 | 16.66 | 14.81 | 18.19 | rf |
-| S21 at 13 GHz (dB) | | 16.63 | 16.66 | 14.79 | 18.18 | rf |
+| S21 at 13 GHz (dB) | | 16.61 | 16.65 | 14.78 | 18.16 | rf |
 | Collector-emitter voltage, enabled (V) | at most 1.5 | 1.02 | 0.95 | 0.94 | 1.25 | rf |
 | Final code | | 254 | 250 | 319 | 183 | rf |
-| Collector current after calibration (%) | within 5 | -0.08 | +0.12 | +0.23 | -0.41 | rf |
+| Collector current after calibration (%) | within 5 | -0.10 | +0.12 | +0.23 | -0.41 | rf |
 | Collector current after the clocked search (%) | within 5 | -0.31 | -0.02 | +0.14 | -0.78 | system |
 | Calibration time (us) | at most 2 | 1.605 | 1.605 | 1.605 | 1.605 | system |
 | Gain of a 13 GHz tone, whole circuit (dB) | at least 12 | 16.62 | 16.64 | 14.78 | 18.17 | system |
 | Wake-up error 100 ns after enable (%) | within 5 | +0.12 | -0.45 | -0.19 | +0.04 | system |
 | Wake-up error with vcc moved to the other end of its range (%) | within 5 | +0.68 | +1.44 | +1.34 | -1.27 | system |
-| Time to settle within 5 % after enable (ns) | at most 60 | 47.5 | 55.4 | 57.5 | 42.4 | system |
+| Time to settle within 5 % after enable (ns) | at most 60 | 47.5 | 55.4 | 57.6 | 42.3 | system |
 | Largest collector-emitter voltage over the run (V) | at most 1.6 | 1.31 | 1.33 | 1.42 | 1.44 | system |
 | Total power (mW) | at most 24 at tt | 13.79 | 12.40 | 12.98 | 14.84 | system |
 | Collector-emitter voltage in power-down (V) | at most 1.5 | 0.25 | 0.31 | 0.22 | 0.28 | powerdown |
-| Bases in power-down (mV) | at most 50 | 0.48 | 0.33 | 4.16 | 0.19 | powerdown |
+| Bases in power-down (mV) | at most 50 | 0.50 | 0.33 | 4.42 | 0.19 | powerdown |
 | Power-down current at 85 C (uA, stretch) | at most 1 | 0.16 | 0.14 | 0.14 | 0.27 | powerdown |
 
-Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, all 64 samples at the four corners give a figure and put the collector current within -1.88 and +0.74 % of target, and S21 at 13 GHz lies within 0.05 dB of the tone in each. Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.14 and +0.81 % of target, with a mean of -0.10 % and a standard deviation of 0.42 %, every seed gives a figure, and in every seed S21 at 13 GHz lies within 0.05 dB of the tone. With iref open, err rises and done stays low at every corner.
+Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, all 64 samples at the four corners give a figure and put the collector current within -1.52 and +0.92 % of target, and S21 at 13 GHz lies within 0.05 dB of the tone in each. Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.14 and +0.81 % of target, with a mean of -0.10 % and a standard deviation of 0.42 %, every seed gives a figure, and in every seed S21 at 13 GHz lies within 0.05 dB of the tone. With iref open, err rises and done stays low at every corner.
 
 Over 16 mismatch samples at each corner (`make vcc-good-mismatch`, schematic of the detector alone) the vcc_good threshold with vcc rising lies within 1.808 and 1.951 V, with a sigma of 27 mV at ff_cold and ss_cold, 31 mV at tt and 36 mV at ss_hot. Three sigmas about the typical run reach 1.780 V at ff_cold and 1.994 V at ss_hot, 106 mV below the least supply of 2.1 V. In every sample good comes within 17.0 ns of ena and stays below 0.2 mV with vcc at 1.75 V. The first detector spread from 1.787 to 2.048 V over the same count of samples (doc/failures.md).
 

@@ -54,6 +54,6 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Transient operating point inside a transient (corrected).** An earlier note said that the ramp inside tran converged only after a failed gmin or source stepping attempt, because the attempt leaves a shunt on every node. The ramp was the trouble: without it, and with 1 nS on every node, the transient op converges with no attempt ahead of it (see above).
 - **CPU time of the rf run.** The first rf run took 132 s at tt: every operating point tried Newton, both gmin methods and source stepping before the ramp. A 13 GHz tone left running on port 1 during the search made each 5 ns strobe transient take about 1300 time steps. The tone is now raised only for its own run, and the rf run takes 57 to 80 s at tt (8-core machine shared with other runs).
 - **Noise figure with per-device contributions.** A .noise run with one summary over its 21 points keeps a single row in its spectrum, so the band's largest noise figure read 2.94 instead of 3.21 dB at ss_hot. The bench asks for a summary at every point, which keeps the spectrum whole.
-- **Newton from zero on the new vcc detector.** With fifty HBTs and the mirror turned round, Newton from all nodes at zero left NaN on the detector's nodes in power-down at ss_cold in every run and at ff_cold in 10 of 17, and gmin stepping, source stepping and the transient op that followed then failed from that state. Which runs failed changed with single devices added or taken away, and turning the HBTs' self-heating off did not mend it. The same decks converge when the transient op runs first with no Newton attempt, as in the rf bench, and the vcc_good bench now does that. The system deck at ss_cold, with the default op, needed gmin stepping and gave the same figures as before the change (wake_settle 55.0 ns).
+- **Newton from zero on the new vcc detector.** With fifty HBTs and the mirror turned round, Newton from all nodes at zero left NaN on the detector's nodes in power-down at ss_cold in every run and at ff_cold in 10 of 17, and gmin stepping, source stepping and the transient op that followed then failed from that state. Which runs failed changed with single devices added or taken away, and turning the HBTs' self-heating off did not mend it. The same decks converge when the transient op runs first with no Newton attempt, as in the rf bench, and the vcc_good bench now does that. signoff notes on that bench that its operating point came from the transient fallback, so that a node may float or be unsettled: in power-down the detector's inner nodes are held only by leakage. The system deck at ss_cold, with the default op, needed gmin stepping and gave the same figures as before the change (wake_settle 55.0 ns).
 - **Slow vcc_good bench.** With fifty HBTs one run of the bench took about 4 minutes of CPU, because its 211 us ramp ran at the 2 ns steps that the enable delay needs. The bench now runs the enable steps in a 10 us transient with 2 ns steps and the ramp in a second one with 20 ns steps (0.5 mV of vcc a step), on the same circuit and mismatch draw: 35 s a run. At tt, where Newton converged, on the cell of the third attempt before its divider changed, this bench and the transient op together left the thresholds and the delay of the earlier bench unchanged to 0.1 mV and 0.01 ns, and moved the power-down current from 0.114 to 0.126 nA, since nearly floating nodes settle slowly at that level.
 - **Blocks missing from the drawn configurations.** After the vcc_good detector went into the top level, the rf runs of the lna_core and dac configurations stopped with 'unknown subckt' on its instance, because their block lists did not name it. The main configuration's runs were unaffected. Both lists now name vcc_good.
