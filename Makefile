@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := rf system powerdown
 
 .PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order clean
@@ -53,7 +54,7 @@ BLOCK_BENCHES := comparator comparator_offset level level_power dac dac_wake dac
 
 blocks: rtl
 	@for bench in $(BLOCK_BENCHES); do \
-	  for corner in tt ss_cold ss_hot ff_cold; do \
+	  for corner in $(CORNERS); do \
 	    echo "== $$bench at $$corner"; \
 	    $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
@@ -98,7 +99,7 @@ mismatch: rtl
 # log give the figures of the typical run and the spread over the samples
 vcc-good-mismatch:
 	@mkdir -p build/vcc_good_mismatch
-	@for corner in tt ss_cold ss_hot ff_cold; do \
+	@for corner in $(CORNERS); do \
 	  echo "== vcc_good at $$corner, 16 samples"; \
 	  $(SIGNOFF) sim signoff/dewbeam.toml vcc_good --corner $$corner --samples 16 \
 	    --out build/vcc_good_mismatch/$$corner > build/vcc_good_mismatch/$$corner.log 2>&1 || { tail -n 12 build/vcc_good_mismatch/$$corner.log; exit 1; }; \

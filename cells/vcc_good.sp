@@ -31,7 +31,7 @@ xct top tap cap_cmim w=10.5u l=10.5u                    ; about 165 fF
 * bandgap pair, 2 against 48
 * The kit gives each npn13G2 instance its own 10 % area spread, whatever its Nx, and the
 * threshold carries the pair offset times the gain of the bandgap sum. One unit against eight
-* gave a threshold sigma of 50 to 64 mV over the corners. Two against 48 average the spread
+* gave a threshold sigma of 55 to 72 mV over the corners (16 samples a corner). Two against 48 average the spread
 * over more instances and, with 82 mV in place of 54 mV of delta Vbe, need a third less gain.
 xq1_0 c1 tap e1 gnd npn13G2 Nx=1                       ; one of two units, each its own instance
 xq1_1 c1 tap e1 gnd npn13G2 Nx=1                       ; one of two units, each its own instance

@@ -64,11 +64,14 @@ let vce_q1_below = v(xbelow.c1) - v(xbelow.e1)
 let vce_q8_below = v(xbelow.c8) - v(xbelow.e8)
 let vce_step = max(vecmax(vce_q1_step), vecmax(vce_q8_step))
 let vce_below_step = max(vecmax(vce_q1_below), vecmax(vce_q8_below))
+
+* report the figures of this run; the below and collector-emitter figures take the ramp run
+* as well, so they go on in the const plot
+echo vcc_good_delay_ns = $&vcc_good_delay_ns
+echo vcc_good_fall_ns = $&vcc_good_fall_ns
+echo vcc_good_on_ua = $&vcc_good_on_ua
+echo vcc_good_off_na = $&vcc_good_off_na
 setplot const
-let kept_delay = tran1.vcc_good_delay_ns
-let kept_fall = tran1.vcc_good_fall_ns
-let kept_off = tran1.vcc_good_off_na
-let kept_on = tran1.vcc_good_on_ua
 let kept_below = tran1.below_max_step
 let kept_vce = max(tran1.vce_step, tran1.vce_below_step)
 
@@ -93,18 +96,9 @@ let vce_q8_ramp = v(xramp.c8) - v(xramp.e8)
 let vce_ramp = max(vecmax(vce_q1_ramp), vecmax(vce_q8_ramp))
 let vcc_good_vce_max_v = max(vce_ramp, const.kept_vce)
 
-let vcc_good_delay_ns = const.kept_delay
-let vcc_good_fall_ns = const.kept_fall
-let vcc_good_on_ua = const.kept_on
-let vcc_good_off_na = const.kept_off
-
 * report figures
 echo vcc_good_on_v = $&vcc_good_on_v
 echo vcc_good_off_v = $&vcc_good_off_v
-echo vcc_good_delay_ns = $&vcc_good_delay_ns
-echo vcc_good_fall_ns = $&vcc_good_fall_ns
-echo vcc_good_on_ua = $&vcc_good_on_ua
-echo vcc_good_off_na = $&vcc_good_off_na
 echo vcc_good_below_max_v = $&vcc_good_below_max_v
 echo vcc_good_vce_max_v = $&vcc_good_vce_max_v
 quit
