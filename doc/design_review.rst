@@ -56,7 +56,7 @@ extracted layout, and "not yet run" means exactly that.
      - serious
      - Each rf bit is an operating point and a 5 ns strobe transient. The system tone is
        gated to 5 ns.
-     - CI time, finding C5: the clean-clone CI run of all three configurations took 27 min 57 s on 8 cores.
+     - CI time, finding C5: clean-clone CI runs of all three configurations took 27 min 57 s and 29 min 43 s on 8 cores.
    * - 6
      - With vddl first the search can run on a dead comparator. With vcc first the level
        shifters can enable the amplifier at any code.
@@ -230,5 +230,6 @@ extracted layout, and "not yet run" means exactly that.
        ``extracted`` path), which keeps its rf run at the schematic's time instead of six
        times longer.
      - The clean-clone CI run with lna_core and the DAC extracted and all 68 rf runs took
-       27 min 57 s on 8 cores (version with the fifty-HBT vcc_good detector).
+       27 min 57 s on 8 cores (version with the fifty-HBT vcc_good detector), and a second
+       clean-clone run of the same circuit 29 min 43 s, within 17 s of the 30 minutes.
 
