@@ -30,11 +30,10 @@ extract: layout
 	$(SIGNOFF) extract layout/extract.toml dac
 	$(PYTHON) scripts/merge_units.py build/extracted/dac.spice build/extracted/dac_merged.spice
 
-sim: rtl
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+JOBS ?= 3
+
+sim: rtl extract
+	$(SIGNOFF) sim signoff/dewbeam.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS)
 
 test: rtl extract pytest signoff
 
@@ -44,7 +43,7 @@ pytest:
 logic:
 	bash tests/logic/run.sh
 
-signoff: rtl
+signoff: rtl extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -52,7 +51,7 @@ signoff: rtl
 
 BLOCK_BENCHES := comparator comparator_offset level level_power dac dac_wake dac_compliance cosim bias vcc_good
 
-blocks: rtl
+blocks: rtl extract
 	@for bench in $(BLOCK_BENCHES); do \
 	  for corner in $(CORNERS); do \
 	    echo "== $$bench at $$corner"; \
@@ -60,44 +59,34 @@ blocks: rtl
 	  done; \
 	done
 
-CROSSING_BENCHES := comparator level level_power dac_wake bias rf
+CROSSING_BENCHES := comparator level level_power dac_wake bias rf vcc_good
+CROSSINGS := slow_cold,fast_hot,ss_fast_passives,ff_slow_passives
 
-# Slow and cold at the top of vcc, and fast and hot at the bottom, each with vddl low
-crossings: rtl
+# Supply and temperature crossings, and passives against transistors (benches/crossings.toml)
+crossings: rtl extract
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  echo "== $$bench, slow and cold, vcc 2.3 V, vddl 1.08 V"; \
-	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner ss_cold --at vdd=2.3 --at vddl=1.08 --samples 0 \
-	    --out build/crossings/$$bench.slow_cold > build/crossings/$$bench.slow_cold.log 2>&1; \
-	  tail -n 12 build/crossings/$$bench.slow_cold.log; \
-	  echo "== $$bench, fast and hot, vcc 2.1 V, vddl 1.08 V"; \
-	  $(SIGNOFF) sim signoff/dewbeam.toml $$bench --corner ff_cold --at temp=85 --at vdd=2.1 --at vddl=1.08 --samples 0 \
-	    --out build/crossings/$$bench.fast_hot > build/crossings/$$bench.fast_hot.log 2>&1; \
-	  tail -n 12 build/crossings/$$bench.fast_hot.log; \
+	  echo "== $$bench at $(CROSSINGS)"; \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
+	    || { tail -n 12 build/crossings/$$bench.log; exit 1; }; \
+	  grep "^$$bench " build/crossings/$$bench.log; \
 	done
-	@echo "== vcc_good, slow and cold, vcc 2.3 V (no vddl in its deck)"
-	@$(SIGNOFF) sim signoff/dewbeam.toml vcc_good --corner ss_cold --at vdd=2.3 --samples 0 \
-	  --out build/crossings/vcc_good.slow_cold > build/crossings/vcc_good.slow_cold.log 2>&1; \
-	  tail -n 12 build/crossings/vcc_good.slow_cold.log
-	@echo "== vcc_good, fast and hot, vcc 2.1 V (no vddl in its deck)"
-	@$(SIGNOFF) sim signoff/dewbeam.toml vcc_good --corner ff_cold --at temp=85 --at vdd=2.1 --samples 0 \
-	  --out build/crossings/vcc_good.fast_hot > build/crossings/vcc_good.fast_hot.log 2>&1; \
-	  tail -n 12 build/crossings/vcc_good.fast_hot.log
 
 # Each supply ramped 2 us after the other, whole circuit with its logic
-supply-order: rtl
+supply-order: rtl extract
 	@for bench in supply_vcc_first supply_vddl_first; do \
 	  echo "== $$bench at tt"; \
 	  $(SIGNOFF) sim benches/modes.toml $$bench --corner tt --samples 0 --out build/$$bench || exit 1; \
 	done
 
 # 100 mismatch seeds of the calibrated current at the typical corner
-mismatch: rtl
-	$(SIGNOFF) sim signoff/dewbeam.toml rf --corner tt --samples 100 --out build/mismatch
+mismatch: rtl extract
+	$(SIGNOFF) sim signoff/dewbeam.toml cal --corner tt --samples 100 -j $(JOBS) --out build/mismatch
 
 # 16 mismatch samples of the vcc_good detector at each corner; the first two lines of each
 # log give the figures of the typical run and the spread over the samples
-vcc-good-mismatch:
+vcc-good-mismatch: rtl extract
 	@mkdir -p build/vcc_good_mismatch
 	@for corner in $(CORNERS); do \
 	  echo "== vcc_good at $$corner, 16 samples"; \

@@ -2,7 +2,10 @@ Dewbeam rf bench
 .include cells/dewbeam.sp
 .include sg13g2_stdcell.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0
+* short run after the search
+* A search that ends on its last stop leaves ngspice's next transient interrupted at its
+* first step, so the search runs on for 20 ns.
+.param final_time=20n
 
 * supplies
 vcc vcc 0 dc {vdd}
@@ -11,43 +14,15 @@ vddl vddl 0 dc {vddl}
 * bench reference, 50 uA out of iref, collapsing near ground as a real sink would
 bref iref 0 i = 50u*tanh(v(iref)/0.05)
 
-* logic drivers, kit buffers at vddl
-vena ena_s 0 dc {vddl}
-vstr str_s 0 pwl(0 0 1n 0 1.1n {vddl} 4n {vddl} 4.1n 0)
-vc0 c0_s 0 dc {b0*vddl}
-vc1 c1_s 0 dc {b1*vddl}
-vc2 c2_s 0 dc {b2*vddl}
-vc3 c3_s 0 dc {b3*vddl}
-vc4 c4_s 0 dc {b4*vddl}
-vc5 c5_s 0 dc {b5*vddl}
-vc6 c6_s 0 dc {b6*vddl}
-vc7 c7_s 0 dc {b7*vddl}
-vc8 c8_s 0 dc {b8*vddl}
-xben en_a ena_s vddl 0 sg13g2_buf_1
-xbst strobe str_s vddl 0 sg13g2_buf_1
-xb0 code0 c0_s vddl 0 sg13g2_buf_1
-xb1 code1 c1_s vddl 0 sg13g2_buf_1
-xb2 code2 c2_s vddl 0 sg13g2_buf_1
-xb3 code3 c3_s vddl 0 sg13g2_buf_1
-xb4 code4 c4_s vddl 0 sg13g2_buf_1
-xb5 code5 c5_s vddl 0 sg13g2_buf_1
-xb6 code6 c6_s vddl 0 sg13g2_buf_1
-xb7 code7 c7_s vddl 0 sg13g2_buf_1
-xb8 code8 c8_s vddl 0 sg13g2_buf_1
-
-* comparator and acknowledge loads, as the logic's inputs
-xlcmp cmp_l cmp vddl 0 sg13g2_buf_1
-xlack ack_l en_ack vddl 0 sg13g2_buf_1
-
 * ports, port 1 with a 13 GHz tone that is raised only for the transient check
 vp1 rfin 0 dc 0 ac 1 sin(0 0 13G 0 0) portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 code8 cmp en_ack vcc vddl 0 dewbeam
 
-.control
-set num_threads=1
+.include $ROOT/benches/search.inc
 
+.control
 * Find every operating point by the transient op, because Newton, gmin and source stepping
 * all fail on the whole circuit. The transient op starts with the supplies on, with no
 * Newton, gmin or source stepping attempt ahead of it: a failed attempt or a supply ramp left
@@ -62,27 +37,12 @@ set num_threads=1
 alias opset option noopiter gminsteps=0 srcsteps=0 rshunt=1e9 keepopinfo
 alias optransient optran 0 0 0 5n 1u 0
 
-* search, one operating point and a strobe transient a bit, from code 256
-optransient
-let code = 0
-foreach bit 8 7 6 5 4 3 2 1 0
-  alterparam b$bit=1
-  reset
-  opset
-  save cmp vddl
-  tran 50p 5n
-  let decision = v(cmp)[length(v(cmp)) - 1] gt v(vddl)[0]/2
-  if decision
-    setplot const
-    let code = code + 2^$bit
-  else
-    alterparam b$bit=0
-  end
-  destroy all
-end
-echo "code = $&code"
-
 * operating point on the final code
+foreach bit 8 7 6 5 4 3 2 1 0
+  let bit_value = floor($code/2^$bit) - 2*floor($code/2^($bit + 1))
+  alterparam b$bit = $&bit_value
+end
+destroy all
 reset
 opset
 optransient
