@@ -63,15 +63,17 @@ CROSSING_BENCHES := comparator level level_power dac_wake bias rf vcc_good
 CROSSINGS := slow_cold,fast_hot,ss_fast_passives,ff_slow_passives
 
 # Supply and temperature crossings, and passives against transistors (benches/crossings.toml)
+# Every bench runs, and the target fails at the end if any row missed.
 crossings: rtl extract
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $(CROSSINGS)"; \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
-	    || { tail -n 12 build/crossings/$$bench.log; exit 1; }; \
-	  grep "^$$bench " build/crossings/$$bench.log; \
-	done
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	  grep -E "^($$bench |row )" build/crossings/$$bench.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings missed in:$$failed"; exit 1; fi
 
 # Each supply ramped 2 us after the other, whole circuit with its logic
 supply-order: rtl extract

@@ -50,20 +50,36 @@ optran 0 0 0 5n 250n 0
 * Run the whole search as one transient that stops after each strobe, so that each trial
 * code starts from the last one's settled state. The including deck sets final_time, the
 * run's length on the final code. Steps of up to 20 ns gave the same code and current as
-* 1 ns steps. ngspice may report the first stop as 'Too many iterations without
-* convergence'; it is still a pause, and the run resumes from it.
+* 1 ns steps at the four corners. A truncation-error tolerance of 20 (trtol, 7 by default)
+* gave the same code and current as 7 in 16 mismatch samples at tt, and runs a third
+* faster. ngspice may report the first stop as 'Too many iterations without convergence';
+* it is still a pause, and the run resumes from it.
+*
+* Each stop waits for the first time point past its period's end and is deleted once read,
+* because a stop on time equal to a value was passed over once when no step landed on it
+* (fast_hot crossing), and every later bit was then read one period late. A read more than
+* one step past its period's end stops the run.
 foreach trial 1 2 3 4 5 6 7 8 9
   let stop_time = $trial*period
-  stop when time = $&stop_time
+  stop when time > $&stop_time
 end
 let run_time = 9*period + final_time
 save cmp vddl l.x1.xle.l1#branch l.x1.xlb.l1#branch
+option trtol=20
 tran 50p $&run_time 0 20n
 
 * keep each bit whose trial leaves vsense above vref
 let code = 0
 let next_bit = 7
+let trial = 1
 foreach bit 8 7 6 5 4 3 2 1 0
+  let read_time = time[length(time) - 1]
+  let period_end = trial*period
+  if (read_time lt period_end) or (read_time gt period_end + 20n)
+    echo "search: bit $bit read at $&read_time s, not within 20 ns after $&period_end s"
+    quit 1
+  end
+  delete $&trial
   let logic_high = v(vddl)[length(v(vddl)) - 1]
   let decision = v(cmp)[length(v(cmp)) - 1] gt logic_high/2
   if decision
@@ -75,6 +91,7 @@ foreach bit 8 7 6 5 4 3 2 1 0
     alter vc$&next_bit dc = $&logic_high
     let next_bit = next_bit - 1
   end
+  let trial = trial + 1
   resume
 end
 delete all

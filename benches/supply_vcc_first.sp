@@ -28,18 +28,18 @@ alevels [rst_level en_level cal_level] [rst_d en_d cal_d] level_sense
 .model logic_sense adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 
 * bench inputs through 200 ohm and kit buffers
+* The clock reaches the logic through its bridge's ramp alone, because no analog node hangs
+* on it and its edges through a buffer took a third of the run's time steps.
 ainputs [clk_d rst_d en_d cal_d] [clk_s rst_s en_s cal_s] logic_drive
-rclk clk_s clk_i 200
 rrst rst_s rst_i 200
 ren en_s en_i 200
 rcal cal_s cal_i 200
-xbuf_clk clk clk_i vddl 0 sg13g2_buf_1
 xbuf_rst rst_n rst_i vddl 0 sg13g2_buf_1
 xbuf_en en en_i vddl 0 sg13g2_buf_1
 xbuf_cal cal cal_i vddl 0 sg13g2_buf_1
 
 * calibration logic, co-simulated
-asense [clk rst_n en cal cmp en_ack] [clk_l rst_l en_l cal_l cmp_l ack_l] logic_sense
+asense [clk_s rst_n en cal cmp en_ack] [clk_l rst_l en_l cal_l cmp_l ack_l] logic_sense
 alogic [clk_l rst_l en_l cal_l cmp_l ack_l]
 + [done_l err_l code8_l code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l en_a_l strobe_l]
 + cal_logic_model
