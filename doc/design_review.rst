@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and
-the plan. A second reading of the plan added cases R1 to R6, and a review of the first
-whole circuit added C1 to C6. Each finding below was worked through in simulation, and the
-last column names the run or test that covers it. A figure in that column comes from the
-typical corner unless it says otherwise, says whether the core was the schematic or the
-extracted layout, and "not yet run" means exactly that.
+the plan. A second reading of the plan added cases R1 to R6, a review of the first whole
+circuit added C1 to C6, and a review of the drawn core added D3 to D5. Each finding below
+was worked through in simulation, and the last column names the run or test that covers
+it. A figure in that column comes from the typical corner unless it says otherwise, says
+whether the core was the schematic or the extracted layout, and "not yet run" means
+exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +26,9 @@ extracted layout, and "not yet run" means exactly that.
      - The comparator checks the pair's own collector current across Rs (40 ohm) against
        iref across Rr (4 kohm), both built from one rppd unit. The replica still sets the
        bias.
-     - ``ic_accuracy`` row (rf, 16 seeds at every corner in ``signoff run``, clean-clone
-       CI run): all 64 seeds give a figure within -1.52 and +0.92 %. ``make mismatch``
-       (100 seeds at tt): -1.14 to +0.81 %, sigma 0.42 %.
+     - ``ic_accuracy`` row (cal, 16 seeds at every corner in ``signoff run``, clean-clone
+       CI run of 46103e3): all 64 seeds give a figure within -1.57 and +1.00 %. ``make
+       mismatch`` (100 seeds at tt, cal): -1.28 to +0.77 %, sigma 0.41 %.
    * - 2
      - In power-down the collectors stay at vcc through Lc while the bases are grounded, so
        the cascode holds the full supply collector-emitter.
@@ -182,7 +183,8 @@ extracted layout, and "not yet run" means exactly that.
      - moderate
      - Rs and Rr start at one Kelvin point, vcc_sense, fed from vcc through an estimated
        0.3 ohm. The feed's drop reaches both comparator inputs alike.
-     - ``ic_accuracy`` row (rf, 16 seeds at every corner). Extracted core: -0.04 % at tt.
+     - ``ic_accuracy`` row (16 seeds at every corner, from the rf bench until D5 and
+       from cal since). Extracted core: -0.04 % at tt (rf).
    * - C6b
      - wake_supply read -2.71 % at ff_cold, while the DAC current moves about 0.5 % over
        the supply range.
@@ -232,4 +234,47 @@ extracted layout, and "not yet run" means exactly that.
      - The clean-clone CI run with lna_core and the DAC extracted and all 68 rf runs took
        27 min 57 s on 8 cores (version with the fifty-HBT vcc_good detector), and a second
        clean-clone run of the same circuit 29 min 43 s, within 17 s of the 30 minutes.
-
+   * - D3
+     - On a fresh clone ``make``, the README's first command, stopped at once: the rf bench
+       needs the merged DAC netlist, and the sim target did not depend on extract.
+     - serious
+     - ``make`` builds what it simulates: sim, signoff, blocks, crossings, mismatch and
+       the supply-order runs depend on extract, which depends on layout. sim runs rf,
+       system and powerdown in one ``signoff sim`` call.
+     - Fresh clone of 46103e3 with an empty HOME: ``make`` ran rf, system and powerdown at
+       tt, every row met, in 5 min 22 s wall and 6.7 CPU-minutes (GNU time). ``make test``
+       is the command that .ci/run runs (clean-clone CI run below).
+   * - D4
+     - The pending row crossings_passives said that signoff could not set the resistor and
+       capacitor corners apart from the transistors. A configuration's own corners take
+       process, res, cap and hbt separately.
+     - moderate
+     - benches/crossings.toml adds four crossings to the main configuration, two of them
+       passives against transistors, and ``make crossings`` runs every crossing bench at
+       all four. The row is gone from signoff/pending.
+     - ``make crossings`` (doc/crossings.md): at ss with fast passives, -40 C and 2.1 V the
+       rf bench gave S21 15.37, NF 2.09 and S11 -13.82 dB, and at ff with slow passives,
+       85 C and 2.3 V 16.11, 2.47 and -12.92 dB. The same runs found the DAC reference's
+       loop without gain at ss with fast passives (-106.6 dB at DC, no phase margin),
+       which is now a pending row, and a DAC wake-up peak of +137 % at ff with slow
+       passives.
+   * - D5
+     - A clean-clone .ci/run took 32 min 18 s and 210 CPU-minutes on 8 cores, 125 of them
+       in 68 rf runs whose search took about 60 % of each. A later machine may have 2
+       cores, on which that passes the 120 minutes of a CI run.
+     - serious
+     - The lock moves ic_accuracy and the DAC's ic_calibrated to a bench cal, so the 64
+       mismatch samples skip the small-signal part. The search is one transient that
+       stops after each strobe (benches/search.inc, shared by cal and rf), with 200 ns a
+       bit, 20 ns steps at most and a truncation-error tolerance of 20, and each stop
+       reads the first time point past its period's end. The system and iref_absent
+       benches take the clock through its bridges without a kit buffer.
+     - Clean-clone .ci/run of 46103e3 with an empty HOME (GNU time): 13 min 42 s wall and
+       83.8 CPU-minutes (5001 s user, 29 s system) on 8 cores, exit 0, against a budget
+       of 20 minutes and 120 CPU-minutes. Run folders: system 22.8 min (4 runs, longest
+       492 s), cal 22.3 min (64 runs, mean 20.9 s), iref_absent 8.1, the dac block bench 6.1, rf 5.0,
+       the lna_core configuration's rf 3.8, the dac configuration's cal 1.2, the rest
+       12.6 minutes. The search's code and current did not move with 400 ns a bit, 10 ns
+       steps or 1 us of transient op at the four corners, nor with a truncation-error
+       tolerance of 7 in 16 samples at tt. tests/test_cal_search.py runs the search on a
+       behavioural stand-in and stops a planted late read.

@@ -24,7 +24,7 @@ Lb, Le and Lc are lumped coils with a Q of 10 at 13 GHz and stay outside the dra
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of this version (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The figures at tt are at 2.2 V and 27 C; the corners are those of the locked specification.
+Every figure below comes from the clean-clone CI run of 46103e3 (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The figures at tt are at 2.2 V and 27 C; the corners are those of the locked specification.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -37,19 +37,22 @@ Every figure below comes from the clean-clone CI run of this version (`signoff r
 | Collector-emitter voltage, enabled (V) | at most 1.5 | 1.02 | 0.95 | 0.94 | 1.25 | rf |
 | Final code | | 254 | 250 | 319 | 183 | rf |
 | Collector current after calibration (%) | within 5 | -0.10 | +0.12 | +0.23 | -0.41 | rf |
+| Collector current after calibration, 16 mismatch samples (%) | within 5 | -1.28 to +0.61 | -0.76 to +0.44 | -0.60 to +1.00 | -1.57 to +0.76 | cal |
 | Collector current after the clocked search (%) | within 5 | -0.31 | -0.02 | +0.14 | -0.78 | system |
 | Calibration time (us) | at most 2 | 1.605 | 1.605 | 1.605 | 1.605 | system |
 | Gain of a 13 GHz tone, whole circuit (dB) | at least 12 | 16.62 | 16.64 | 14.78 | 18.17 | system |
-| Wake-up error 100 ns after enable (%) | within 5 | +0.12 | -0.45 | -0.19 | +0.04 | system |
+| Wake-up error 100 ns after enable (%) | within 5 | +0.13 | -0.45 | -0.19 | +0.04 | system |
 | Wake-up error with vcc moved to the other end of its range (%) | within 5 | +0.68 | +1.44 | +1.34 | -1.27 | system |
-| Time to settle within 5 % after enable (ns) | at most 60 | 47.5 | 55.4 | 57.6 | 42.3 | system |
+| Time to settle within 5 % after enable (ns) | at most 60 | 47.2 | 55.3 | 57.3 | 42.5 | system |
 | Largest collector-emitter voltage over the run (V) | at most 1.6 | 1.31 | 1.33 | 1.42 | 1.44 | system |
 | Total power (mW) | at most 24 at tt | 13.79 | 12.40 | 12.98 | 14.84 | system |
 | Collector-emitter voltage in power-down (V) | at most 1.5 | 0.25 | 0.31 | 0.22 | 0.28 | powerdown |
 | Bases in power-down (mV) | at most 50 | 0.50 | 0.33 | 4.42 | 0.19 | powerdown |
 | Power-down current at 85 C (uA, stretch) | at most 1 | 0.16 | 0.14 | 0.14 | 0.27 | powerdown |
 
-Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, all 64 samples at the four corners give a figure and put the collector current within -1.52 and +0.92 % of target, and S21 at 13 GHz lies within 0.05 dB of the tone in each. Over 100 mismatch seeds at tt (`make mismatch`, schematic with the extracted core and DAC) the calibrated collector current lies within -1.14 and +0.81 % of target, with a mean of -0.10 % and a standard deviation of 0.42 %, every seed gives a figure, and in every seed S21 at 13 GHz lies within 0.05 dB of the tone. With iref open, err rises and done stays low at every corner.
+Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, the cal bench gives a figure in all 64 samples at the four corners and puts the collector current within -1.57 and +1.00 % of target. Over 100 mismatch seeds at tt (`make mismatch` at 46103e3, cal bench, schematic with the extracted core and DAC) the calibrated collector current lies within -1.28 and +0.77 % of target, with a mean of -0.09 % and a standard deviation of 0.41 %, and every seed gives a figure. With iref open, err rises and done stays low at every corner.
+
+The cal bench runs the search alone: the whole circuit with kit buffers driving the logic-side ports, one transient that stops after each strobe, sets the next trial code and goes on, then 400 ns on the final code. The rf bench runs the same search (`benches/search.inc`) and then takes its small-signal figures on the final code. In an earlier version, in which the rf bench ran every mismatch sample, S21 at 13 GHz lay within 0.05 dB of the transient tone in each of 100 seeds at tt (`make mismatch` at 1e7963a).
 
 Over 16 mismatch samples at each corner (`make vcc-good-mismatch`, schematic of the detector alone) the vcc_good threshold with vcc rising lies within 1.808 and 1.951 V, with a sigma of 27 mV at ff_cold and ss_cold, 31 mV at tt and 36 mV at ss_hot. Three sigmas about the typical run reach 1.780 V at ff_cold and 1.994 V at ss_hot, 106 mV below the least supply of 2.1 V. In every sample good comes within 17.0 ns of ena and stays below 0.2 mV with vcc at 1.75 V. The first detector spread from 1.787 to 2.048 V over the same count of samples (doc/failures.md).
 
@@ -65,18 +68,18 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic's simulation image and runs the rf, system and powerdown benches at tt, printing their figures |
+| `make` | Builds the logic's simulation image, draws and extracts the layouts, and runs the rf, system and powerdown benches at tt, printing their figures (about 5.5 minutes on 8 cores from a fresh clone) |
 | `make layout` | Draws lna_core and dac with Magic from `layout/*.tcl` into build/layout |
 | `make extract` | Extracts the DAC with Magic and merges its parallel units (`scripts/merge_units.py`) into the netlist that signoff simulates |
 | `make test` | Builds the logic image, draws and extracts the layouts, runs the Python tests and `signoff run` on every configuration in `signoff/` |
 | `make blocks` | Runs every block bench and the bias bench at the four corners with `signoff sim` |
-| `make crossings` | Runs each block's shortest bench at slow and cold with vcc 2.3 V and at fast and hot with vcc 2.1 V, vddl 1.08 V (results in doc/crossings.md) |
+| `make crossings` | Runs each block's shortest bench at four crossings of supply, temperature and passives against transistors, set in `benches/crossings.toml` (results in doc/crossings.md) |
 | `make supply-order` | Runs the whole circuit with each supply ramped 2 us after the other |
-| `make mismatch` | Runs the rf bench over 100 mismatch seeds at tt |
+| `make mismatch` | Runs the cal bench over 100 mismatch seeds at tt |
 | `make vcc-good-mismatch` | Runs the vcc_good bench over 16 mismatch samples at each of the four corners |
 | `make logic` | Runs the calibration-logic bench in Icarus |
 
-`make CORNER=ss_hot` runs the benches at another corner.
+`make CORNER=ss_hot` runs the benches at another corner, and `JOBS=N` sets how many runs go at once (3 by default).
 
 ## Ports
 
@@ -106,10 +109,10 @@ After reset the first high level on en starts a search. The logic applies code 2
 | `cells/` | One SPICE subcircuit a block, and the top level `dewbeam.sp` |
 | `layout/` | Magic Tcl scripts of the drawn core, lna_core and dac |
 | `rtl/` | Calibration logic and its d_cosim wrapper |
-| `benches/` | The rf, system, powerdown, bias and iref_absent decks that `signoff` runs, block benches under `blocks/`, and the supply-order decks with their configuration |
+| `benches/` | The rf, cal, system, powerdown, bias and iref_absent decks that `signoff` runs, the calibration search that cal and rf share (`search.inc`), block benches under `blocks/`, and the supply-order and crossing configurations with their decks |
 | `scripts/` | Logic build, layout plot and the DAC netlist merge |
 | `tests/` | Python tests, the logic bench under `logic/` and the planted faults under `faults/` |
-| `signoff/` | The configurations, the locked limits and the pending list |
+| `signoff/` | The configurations, the locked limits and the pending list. The block list and simulator options that all three configurations use are in `cells/library.toml`, and each drawn cell's entry is in `layout/` |
 | `doc/` | Design review table, design failures, crossings and layout plots |
 
 ## Drawn core

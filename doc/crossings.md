@@ -41,6 +41,6 @@ The first two move the supply and temperature of a nominal corner to the other e
 | vcc_good | current, disabled | 0.23 nA | 0.38 nA | 0.22 nA | 0.39 nA | 10 nA |
 | vcc_good | HBT collector-emitter voltage | 1.02 V | 0.72 V | 0.87 V | 0.86 V | 1.5 V |
 
-Every row held at every crossing but one. At ss_fast_passives the DAC reference's regulation loop has no gain: on the settled operating point, whose follower current the bench checks against the transient's, the loop gain at DC is -106.6 dB, so the bench prints no phase margin and the row bias_stability is not met there. The DAC then carries the current of its open loop, which is why it wakes with no overshoot and slowly. The calibration still closes on the pair's own current there (rf, code 200), but the loop that should hold the DAC current against vcc and temperature after calibration is not working. It is listed in signoff/pending. At ff_slow_passives the DAC overshoots by 137 % on wake-up and settles within 2 % in 68.8 ns, which adds to the pending row on the DAC's wake-up.
+Every row held at every crossing but one. At ss_fast_passives the DAC reference's regulation loop has no gain: on the settled operating point, whose follower current the bench checks against the transient's, the loop gain at DC is -106.6 dB, so the bench prints no phase margin and the row bias_stability is not met there. A hand run of that deck's operating point put dg at 0 V and pbias at 0.864 V, the floor of the output follower, with sa at 0.30 V and the level-shift follower off: the loop asks for a pbias below what the follower can reach. The DAC then carries the current that the floor gives, which is why it wakes slowly and with no overshoot. The calibration still closes on the pair's own current there (rf, code 200), but the loop that should hold the DAC current against vcc and temperature after calibration is not working. It is listed in signoff/pending. At ff_slow_passives the DAC overshoots by 137 % on wake-up and settles within 2 % in 68.8 ns, which adds to the pending row on the DAC's wake-up.
 
 The dac_compliance bench holds vcc at 2.1 V by design and was replaced by dac_wake for the DAC's crossing. The vcc_good deck uses no vddl, so vddl has no effect on its runs.

@@ -57,6 +57,6 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Newton from zero on the new vcc detector.** With fifty HBTs and the mirror turned round, Newton from all nodes at zero left NaN on the detector's nodes in power-down at ss_cold in every run and at ff_cold in 10 of 17, and gmin stepping, source stepping and the transient op that followed then failed from that state. Which runs failed changed with single devices added or taken away, and turning the HBTs' self-heating off did not mend it. The same decks converge when the transient op runs first with no Newton attempt, as in the rf bench, and the vcc_good bench now does that. signoff notes on that bench that its operating point came from the transient fallback, so that a node may float or be unsettled: in power-down the detector's inner nodes are held only by leakage. The system deck at ss_cold, with the default op, needed gmin stepping and gave the same figures as before the change (wake_settle 55.0 ns).
 - **Slow vcc_good bench.** With fifty HBTs one run of the bench took about 4 minutes of CPU, because its 211 us ramp ran at the 2 ns steps that the enable delay needs. The bench now runs the enable steps in a 10 us transient with 2 ns steps and the ramp in a second one with 20 ns steps (0.5 mV of vcc a step), on the same circuit and mismatch draw: 35 s a run. At tt, where Newton converged, on the cell of the third attempt before its divider changed, this bench and the transient op together left the thresholds and the delay of the earlier bench unchanged to 0.1 mV and 0.01 ns, and moved the power-down current from 0.114 to 0.126 nA, since nearly floating nodes settle slowly at that level.
 - **Blocks missing from the drawn configurations.** After the vcc_good detector went into the top level, the rf runs of the lna_core and dac configurations stopped with 'unknown subckt' on its instance, because their block lists did not name it. The main configuration's runs were unaffected. Both lists now name vcc_good.
-- **CI cost of the search.** The rf bench found the code by nine transient operating points of 1 us each, one a bit, and ran in all 68 of CI's runs, 64 of them mismatch samples that need only the current. CI took 32 min 18 s and 210 CPU-minutes on 8 cores. The search now runs in a bench of its own, cal, as one transient that stops after each strobe and sets the next trial code from ngspice's control loop (benches/search.inc, which the rf bench shares). Each trial waits 200 ns, which a run on the settled current showed to be twice the time the pair current needs to come within 0.01 % of its final value at tt. With 400 ns, 10 ns steps and 1 us of transient op, the code and current were the same at the four corners. A truncation-error tolerance of 20 in place of 7 left the code and current of 16 mismatch samples at tt unchanged and cut a third of the run. A cal run now takes about 20 s of ngspice analysis time at each corner (signoff sim of the four corners at once) against 109 s for the old search alone.
+- **CI cost of the search.** The rf bench found the code by nine transient operating points of 1 us each, one a bit, and ran in all 68 of CI's runs, 64 of them mismatch samples that need only the current. CI took 32 min 18 s and 210 CPU-minutes on 8 cores. The search now runs in a bench of its own, cal, as one transient that stops after each strobe and sets the next trial code from ngspice's control loop (benches/search.inc, which the rf bench shares). Each trial waits 200 ns, which a run on the settled current showed to be twice the time the pair current needs to come within 0.01 % of its final value at tt. With 400 ns, 10 ns steps and 1 us of transient op, the code and current were the same at the four corners. A truncation-error tolerance of 20 in place of 7 left the code and current of 16 mismatch samples at tt unchanged and cut a third of the run. A cal run took 20.9 s on average in the clean-clone CI run of 46103e3, against 109 s for the old search alone, and the whole CI run 13 min 42 s and 83.8 CPU-minutes.
 - **Search stop passed over.** A first version of the single-transient search stopped on time equal to each period's end. At the fast_hot crossing no time step landed on the third stop, so every later bit was read one period late and the search ended on code 224 while the circuit held 225 (make crossings). Each stop now waits for the first time point past its period's end and is deleted once read, and a read more than 20 ns late stops the run (tests/test_cal_search.py applies a late stop to a copy and expects the run to stop).
 - **Clock edges through a kit buffer.** In the system bench the 50 MHz clock went through a 200 ohm resistor and a kit buffer before its bridge into the logic. No analog node uses it, but its edges took a third of the run's time steps (38,498 accepted steps and 560 s at tt against 25,103 and 405 s without it). With the clock straight from the digital oscillator into the logic, ngspice stopped with 'time reversal in Icarus Shim VPI' at 3.11 us in three of eight runs (system at tt, iref_absent at ss_cold and ff_cold), where a rejected step went back past a clock edge that the logic had already taken. The clock now passes through its output bridge's 100 ps ramp and back through an input bridge, with no buffer. The six runs of system and iref_absent at tt, ss_cold and ff_cold then finished with the figures of the buffered clock (code, err and done alike, calibration time within 0.1 ns), system at tt in 313 s.
