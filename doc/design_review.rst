@@ -67,7 +67,8 @@ exactly that.
      - Block bench ``level_power_tb`` at four corners and two crossings. ``make
        supply-order`` at tt only (schematic with extracted core and DAC): with vcc 2 us late
        and with vddl 2 us late the search ends with done on code 254, the pair current
-       0.31 % low, and no HBT of the core above 1.27 V.
+       0.31 % low, and no HBT of the core above 1.27 V. The same figures came from a rerun
+       at cdbba4b, with the bench clock through its bridges alone.
    * - 7
      - The running bench clock costs about 30 uA in power-down.
      - moderate
