@@ -3,8 +3,8 @@ Dewbeam rf bench
 .include sg13g2_stdcell.spice
 
 * short run after the search
-* A search that ends on its last stop leaves ngspice's next transient interrupted at its
-* first step, so the search runs on for 20 ns.
+* The search runs on for 20 ns after its last stop, because a first version of it that ended
+* on its last stop left ngspice's next transient interrupted at its first step.
 .param final_time=20n
 
 * supplies

@@ -50,15 +50,15 @@ optran 0 0 0 5n 250n 0
 * Run the whole search as one transient that stops after each strobe, so that each trial
 * code starts from the last one's settled state. The including deck sets final_time, the
 * run's length on the final code. Steps of up to 20 ns gave the same code and current as
-* 1 ns steps at the four corners. A truncation-error tolerance of 20 (trtol, 7 by default)
-* gave the same code and current as 7 in 16 mismatch samples at tt, and runs a third
-* faster. ngspice may report the first stop as 'Too many iterations without convergence';
-* it is still a pause, and the run resumes from it.
+* 10 ns steps at the four corners and as 1 ns steps at tt. A truncation-error tolerance of
+* 20 (trtol, 7 by default) gave the same code and current as 7 in 16 mismatch samples at tt,
+* and runs a third faster. ngspice may report the first stop as 'Too many iterations without
+* convergence'; it is still a pause, and the run resumes from it.
 *
 * Each stop waits for the first time point past its period's end and is deleted once read,
 * because a stop on time equal to a value was passed over once when no step landed on it
 * (fast_hot crossing), and every later bit was then read one period late. A read more than
-* one step past its period's end stops the run.
+* 20 ns, the largest step, past its period's end stops the run.
 foreach trial 1 2 3 4 5 6 7 8 9
   let stop_time = $trial*period
   stop when time > $&stop_time
