@@ -278,4 +278,7 @@ exactly that.
        12.6 minutes. The search's code and current did not move with 400 ns a bit, 10 ns
        steps or 1 us of transient op at the four corners, nor with a truncation-error
        tolerance of 7 in 16 samples at tt. tests/test_cal_search.py runs the search on a
-       behavioural stand-in and stops a planted late read.
+       behavioural stand-in and stops a planted late read. Two later clean-clone runs:
+       882ed7a in 11 min 18 s and 69.6 CPU-minutes, b22bdef
+       (the last change to a deck) in 10 min 41 s and 65.4 CPU-minutes, both exit 0 with
+       the same figures.

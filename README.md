@@ -24,7 +24,7 @@ Lb, Le and Lc are lumped coils with a Q of 10 at 13 GHz and stay outside the dra
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 46103e3 (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The figures at tt are at 2.2 V and 27 C; the corners are those of the locked specification.
+Every figure below comes from the clean-clone CI run of 46103e3 (`signoff run signoff/dewbeam.toml`), and the run of b22bdef, whose decks differ only in comments, gave the same values in every configuration, with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The figures at tt are at 2.2 V and 27 C; the corners are those of the locked specification.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
