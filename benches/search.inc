@@ -70,9 +70,8 @@ tran 50p $&run_time 0 20n
 
 * keep each bit whose trial leaves vsense above vref
 let code = 0
-let next_bit = 7
-let trial = 1
 foreach bit 8 7 6 5 4 3 2 1 0
+  let trial = 9 - $bit
   let read_time = time[length(time) - 1]
   let period_end = trial*period
   if (read_time lt period_end) or (read_time gt period_end + 20n)
@@ -88,10 +87,9 @@ foreach bit 8 7 6 5 4 3 2 1 0
     alter vc$bit dc = 0
   end
   if $bit gt 0
+    let next_bit = $bit - 1
     alter vc$&next_bit dc = $&logic_high
-    let next_bit = next_bit - 1
   end
-  let trial = trial + 1
   resume
 end
 delete all
