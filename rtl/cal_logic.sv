@@ -40,6 +40,8 @@ module cal_logic #(
   logic reset_n;
   logic clock_enable;
 
+  logic en_hold_n;
+  logic en_seen;
   logic en_sync, en_busy;
   logic cal_sync;
   logic ack_sync;
@@ -72,11 +74,22 @@ module cal_logic #(
     .reset_n(reset_n)
   );
 
+  // Catch every drop of en, however short
+  // en_seen clears at once and sets again on the first clock edge after en returns, so a drop
+  // between two edges still reaches the synchroniser. The drop has already powered the analog
+  // part down through en_a and cleared the comparator's result.
+  assign en_hold_n = reset_n & en;
+
+  always_ff @(posedge gated_clk or negedge en_hold_n) begin
+    if (!en_hold_n) en_seen <= 1'b0;
+    else en_seen <= 1'b1;
+  end
+
   // Synchronise the inputs
   cal_sync en_sync_stage (
     .clk    (gated_clk),
     .reset_n(reset_n),
-    .d      (en),
+    .d      (en_seen),
     .q      (en_sync),
     .busy   (en_busy)
   );
@@ -102,7 +115,8 @@ module cal_logic #(
   // Decide when to search
   assign idle     = (state == IDLE);
   assign cal_rise = cal_sync & ~cal_prev;
-  assign start    = idle & en_sync & (pending | cal_rise);
+  // Restart after an abort only once en_ack has fallen, so the new search sees a fresh en_ack
+  assign start    = idle & en_sync & ((pending & ~ack_sync) | cal_rise);
 
   // Judge the code against both ends
   assign final_code     = {code[8:1], cmp};
@@ -136,11 +150,16 @@ module cal_logic #(
       // Arm a search after reset, an abort or an err
       if (!en_sync && !done) pending <= 1'b1;
 
-      // Abort on a low en
+      // Abort on a drop of en, and on a fall of en_ack once the search has passed ACK
       if (!idle && !en_sync) begin
         state  <= IDLE;
         strobe <= 1'b0;
         active <= 1'b0;
+      end else if (!idle && state != ACK && !ack_sync) begin
+        state   <= IDLE;
+        strobe  <= 1'b0;
+        active  <= 1'b0;
+        pending <= 1'b1;
       end else begin
         case (state)
           // Apply the first trial code together with en_a

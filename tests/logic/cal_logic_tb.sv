@@ -9,7 +9,7 @@ module cal_logic_tb;
   localparam real PERIOD = 20.0;
   localparam real CAL_LIMIT = 2000.0;
   localparam int SEARCH_LIMIT = 200;
-  localparam int BENCH_LIMIT = 400000;
+  localparam int BENCH_LIMIT = 1500000;
 
   localparam real CMP_DELAY = 4.0;
 
@@ -20,7 +20,7 @@ module cal_logic_tb;
   logic en = 1'b0;
   logic cal = 1'b0;
   logic cmp;
-  logic en_ack = 1'b0;
+  logic en_ack;
   logic done, err, en_a, strobe;
   logic [8:0] code;
 
@@ -71,18 +71,22 @@ module cal_logic_tb;
   bit strict = 1'b1;
   realtime code_changed_at = 0.0;
   realtime strobe_rose_at = 0.0;
-  realtime window_until = 0.0;
   bit strobe_high = 1'b0;
 
   // Return en_ack 2.5 clocks after en_a by default, away from the clock edges
+  // ack_dip pulls it low as a fall of vcc below the detector's threshold would.
   realtime ack_rise = 50.0;
   realtime ack_fall = 50.0;
   bit ack_missing = 1'b0;
+  logic ack_model = 1'b0;
+  logic ack_dip = 1'b0;
 
   always @(en_a) begin
-    if (en_a === 1'b1) en_ack <= #(ack_rise) ~ack_missing;
-    else en_ack <= #(ack_fall) 1'b0;
+    if (en_a === 1'b1) ack_model <= #(ack_rise) ~ack_missing;
+    else ack_model <= #(ack_fall) 1'b0;
   end
+
+  assign en_ack = ack_model & ~ack_dip;
 
   always @(code) code_changed_at = $realtime;
 
@@ -96,16 +100,36 @@ module cal_logic_tb;
   endfunction
 
   // Hold the decision from the strobe to the next strobe, unknown while it resolves
+  // Like the comparator, the model loses its result whenever en_a falls, and an unpowered strobe
+  // decides nothing.
+  int decision_id = 0;
+
+  task automatic resolve(input logic value);
+    int id;
+    id = ++decision_id;
+    #(CMP_DELAY);
+    if (id == decision_id) decision = value;
+  endtask
+
   always @(posedge strobe) begin
     strobe_high = 1'b1;
     strobe_rose_at = $realtime;
-    window_until = $realtime + 2 * PERIOD;
     if (strict) begin
       check(en_a === 1'b1 && en_ack === 1'b1, "strobe with the analog part powered");
       check($realtime - code_changed_at >= K * PERIOD - 0.5, "code settled K clocks before the strobe");
     end
-    decision = 1'bx;
-    decision <= #(CMP_DELAY) answer(code);
+    if (en_a === 1'b1) begin
+      decision = 1'bx;
+      resolve(answer(code));
+    end else begin
+      decision_id++;
+      decision = 1'b0;
+    end
+  end
+
+  always @(negedge en_a) begin
+    decision_id++;
+    decision = 1'b0;
   end
 
   always @(negedge strobe) begin
@@ -126,10 +150,24 @@ module cal_logic_tb;
   realtime done_at = 0.0;
   realtime err_at = 0.0;
 
+  // Mark a search open from its start to its last read (state 5 is READ)
+  bit open_search = 1'b0;
+  int open_clocks = 0;
+  int last_read_clock = 0;
+
   always @(posedge dut.gated_clk) begin
     if (dut.start === 1'b1) begin
       starts++;
       dead_decision = 1'b0;
+      open_search = 1'b1;
+      open_clocks = 0;
+    end else if (open_search) begin
+      open_clocks++;
+      if (dut.state === 3'd5 && dut.bit_index === 4'd0) begin
+        open_search = 1'b0;
+        last_read_clock = open_clocks;
+      end
+      if (dut.idle === 1'b1) open_search = 1'b0;
     end
   end
 
@@ -137,11 +175,11 @@ module cal_logic_tb;
   always @(posedge strobe) strobes++;
 
   always @(posedge strobe) if (en_a !== 1'b1) dead_decision = 1'b1;
-  always @(negedge en_a) if ($realtime <= window_until) dead_decision = 1'b1;
+  always @(negedge en_a) if (open_search) dead_decision = 1'b1;
 
   always @(posedge done) begin
     done_at = $realtime;
-    if (dead_decision) invariant("done raised after a decision on an unpowered comparator");
+    if (dead_decision) invariant("done raised after en_a fell between the start and the last read");
   end
 
   always @(posedge err) err_at = $realtime;
@@ -159,7 +197,10 @@ module cal_logic_tb;
 
   always @(posedge clk) begin
     cycles++;
-    if (cycles > BENCH_LIMIT) $fatal(1, "bench ran past %0d clocks", BENCH_LIMIT);
+    if (cycles > BENCH_LIMIT) begin
+      $display("state %0d done %b en %b en_sync %b ack %b ack_sync %b pending %b starts %0d", dut.state, done, en, dut.en_sync, en_ack, dut.ack_sync, dut.pending, starts);
+      $fatal(1, "bench ran past %0d clocks", BENCH_LIMIT);
+    end
   end
 
   task automatic check(input bit ok, input string what);
@@ -205,6 +246,26 @@ module cal_logic_tb;
     clocks(3);
     after_edge(release_phase);
     rst_n = 1'b1;
+  endtask
+
+  // Wait a bounded count of clocks for done on an idle search
+  task automatic wait_done(input int limit, output bit ended);
+    int waited = 0;
+    while (!(done === 1'b1 && dut.idle === 1'b1) && waited < limit) begin
+      @(posedge clk);
+      waited++;
+    end
+    ended = (done === 1'b1 && dut.idle === 1'b1);
+    #1;
+  endtask
+
+  // Start a search with a cal edge and return on its first clock
+  task automatic start_by_cal();
+    int first = starts;
+    after_edge(3.0);
+    cal = 1'b1;
+    wait (starts > first);
+    cal = 1'b0;
   endtask
 
   task automatic wait_end(input int first_ends, output bit ended);
@@ -294,6 +355,11 @@ module cal_logic_tb;
   realtime shortest, longest;
   logic [8:0] kept;
   int gated_edges;
+  int search_clocks;
+  real drop_lengths[5] = '{1.0, 3.0, 8.0, 14.0, 20.0};
+  int restarted = 0;
+  int kept_searches = 0;
+  int state_at;
   int first_starts;
   int first_strobes;
   bit ended;
@@ -509,6 +575,9 @@ module cal_logic_tb;
         strict = 1'b1;
         after_edge(5.0);
         en = 1'b1;
+
+        // Let en pass its three flops, so that the next cal edge is seen
+        clocks(3);
       end else begin
         check_result($sformatf("repeat %0d, finished", drop));
       end
@@ -586,6 +655,83 @@ module cal_logic_tb;
     mode = NORMAL;
     target = 5;
     search_by_en("enable after err and power-down", 13.0, took);
+
+    // Measure a search from its start to its last read
+    mode = NORMAL;
+    target = 290;
+    search_by_cal("reference search for the short drops", took);
+    search_clocks = last_read_clock + 3;
+    $display("short en drops at every clock of a search, last read %0d clocks after the start", last_read_clock);
+
+    // Drop en for 1 ns to one clock at 10 phases of every clock of a search
+    strict = 1'b0;
+    restarted = 0;
+    kept_searches = 0;
+    for (int k = 0; k <= search_clocks; k++) begin
+      for (int phase = 0; phase < 10; phase++) begin
+        for (int i = 0; i < 5; i++) begin
+          bit was_open;
+          string what;
+          what = $sformatf("drop of %0.0f ns at clock %0d + %0.1f ns", drop_lengths[i], k, 2.0 * phase + 0.5);
+          target = 1 + (k * 131 + phase * 17 + i * 7) % 509;
+          first_starts = starts;
+          start_by_cal();
+          clocks(k);
+          #(2.0 * phase + 0.5);
+          was_open = open_search;
+          en = 1'b0;
+          #(drop_lengths[i]);
+          en = 1'b1;
+          wait_done(4 * SEARCH_LIMIT, ended);
+          check(ended && code === 9'(target) && err === 1'b0 && en_a === 1'b1,
+                $sformatf("%s: done on code %0d, expected %0d", what, code, target));
+          if (was_open) begin
+            check(starts >= first_starts + 2, {what, ": search restarted"});
+            restarted++;
+          end else begin
+            check(starts == first_starts + 1, {what, ": search kept after its last read"});
+            kept_searches++;
+          end
+
+          // Let en pass its three flops, so that the next cal edge is seen
+          clocks(3);
+        end
+      end
+    end
+    $display("  %0d drops restarted the search, %0d came after the last read", restarted, kept_searches);
+
+    // Pull en_ack low for three clocks at every clock of a search, as a dip of vcc would
+    $display("en_ack dips at every clock of a search");
+    restarted = 0;
+    kept_searches = 0;
+    for (int k = 0; k <= search_clocks; k++) begin
+      string what;
+      what = $sformatf("en_ack dip at clock %0d", k);
+      target = 1 + (k * 97) % 509;
+      first_starts = starts;
+      start_by_cal();
+      clocks(k);
+      #5.5;
+      state_at = int'(dut.state);
+      ack_dip = 1'b1;
+      clocks(3);
+      ack_dip = 1'b0;
+      wait_done(4 * SEARCH_LIMIT, ended);
+      check(ended && code === 9'(target) && err === 1'b0 && en_a === 1'b1,
+            $sformatf("%s: done on code %0d, expected %0d", what, code, target));
+
+      // Expect a restart from HOLD to READ (states 2 to 5), none once idle
+      if (state_at >= 2 && state_at <= 5) begin
+        check(starts >= first_starts + 2, {what, ": search restarted"});
+        restarted++;
+      end
+      if (state_at == 0) begin
+        check(starts == first_starts + 1, {what, ": code kept after done"});
+        kept_searches++;
+      end
+    end
+    $display("  %0d dips restarted the search, %0d came after done", restarted, kept_searches);
+    strict = 1'b1;
 
     check(gate_compares > 1000 && gate_mismatches == 0,
           $sformatf("behavioural gate matches sg13g2_lgcp_1 (%0d of %0d edges differ)", gate_mismatches, gate_compares));
