@@ -36,7 +36,35 @@ x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 c
 .control
 set num_threads=1
 save vcc#branch vddl#branch x1.b1 x1.xcore.b2 x1.xcore.mid x1.e1 x1.c2 x1.vbm x1.xcore.ema x1.vcc_core
++ vcc x1.ena x1.enb x1.strobe_h x1.strobe_hb x1.bit0 x1.bit1 x1.bit2 x1.bit3 x1.bit4 x1.bit5 x1.bit6
++ x1.bit7 x1.nb0 x1.nb1 x1.nb2 x1.nb3 x1.nb4 x1.nb5 x1.nb6 x1.nb7
 tran 100p 1.8u 0 2n
+
+* level_up outputs while the supplies ramp with en, strobe and code0 to code7 low
+* code8 follows vddl up, so its shifter is left out.
+let ramp = time le 1.2u
+let high_side = vecmax(ramp*v(x1.ena))
+let low_side = vecmax(ramp*(v(vcc) - v(x1.enb)))
+let ramp_excursion = high_side
+if low_side gt ramp_excursion
+  let ramp_excursion = low_side
+end
+foreach node strobe_h bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
+  let high_side = vecmax(ramp*v(x1.$node))
+  if high_side gt ramp_excursion
+    let ramp_excursion = high_side
+  end
+end
+foreach node strobe_hb nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
+  let low_side = vecmax(ramp*(v(vcc) - v(x1.$node)))
+  if low_side gt ramp_excursion
+    let ramp_excursion = low_side
+  end
+end
+let ena_ramp_max = vecmax(ramp*v(x1.ena))
+let enb_ramp_drop = vecmax(ramp*(v(vcc) - v(x1.enb)))
+echo "ena_ramp_max_v = $&ena_ramp_max"
+echo "enb_ramp_drop_v = $&enb_ramp_drop"
 meas tran b1_pd max v(x1.b1) from=1.6u to=1.8u
 meas tran b2_pd max v(x1.xcore.b2) from=1.6u to=1.8u
 let vce_q1 = v(x1.xcore.mid) - v(x1.e1)
@@ -62,5 +90,6 @@ let idd = -1e6*(ivcc_pd + ivddl_pd)
 echo "base_max_v = $&base_max"
 echo "vce_max_v = $&vce_max"
 echo "idd_ua = $&idd"
+echo "ramp_excursion_max_v = $&ramp_excursion"
 .endc
 .end

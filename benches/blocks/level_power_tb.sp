@@ -35,12 +35,60 @@ xload_outb_late outb_late 0 cap_cmim w=5.8u l=5.8u
 xload_out_lost out_lost 0 cap_cmim w=5.8u l=5.8u
 xload_outb_lost outb_lost 0 cap_cmim w=5.8u l=5.8u
 
+* ramp both supplies together over 1 us and over 20 us, in held low
+vcc_together vcc_together 0 pwl(0 0 100n 0 1.1u {vdd})
+vddl_together vddl_together 0 pwl(0 0 100n 0 1.1u {vddl})
+xdriver_together in_together 0 vddl_together 0 sg13g2_buf_1
+xshift_together in_together out_together outb_together vddl_together vcc_together 0 level_up
+vcc_together_slow vcc_together_slow 0 pwl(0 0 100n 0 20.1u {vdd})
+vddl_together_slow vddl_together_slow 0 pwl(0 0 100n 0 20.1u {vddl})
+xdriver_together_slow in_together_slow 0 vddl_together_slow 0 sg13g2_buf_1
+xshift_together_slow in_together_slow out_together_slow outb_together_slow vddl_together_slow vcc_together_slow 0 level_up
+
+* ramp one supply over 1 us, then the other, in held low
+vcc_first vcc_first 0 pwl(0 0 100n 0 1.1u {vdd})
+vddl_second vddl_second 0 pwl(0 0 1.1u 0 2.1u {vddl})
+xdriver_vcc_first in_vcc_first 0 vddl_second 0 sg13g2_buf_1
+xshift_vcc_first in_vcc_first out_vcc_first outb_vcc_first vddl_second vcc_first 0 level_up
+vddl_first vddl_first 0 pwl(0 0 100n 0 1.1u {vddl})
+vcc_second vcc_second 0 pwl(0 0 1.1u 0 2.1u {vdd})
+xdriver_vddl_first in_vddl_first 0 vddl_first 0 sg13g2_buf_1
+xshift_vddl_first in_vddl_first out_vddl_first outb_vddl_first vddl_first vcc_second 0 level_up
+
+* ramp both together over 1 us with out unloaded, as on the code shifters, and with part of its
+* load on vcc, as the PMOS gates on ena are
+vcc_open vcc_open 0 pwl(0 0 100n 0 1.1u {vdd})
+vddl_open vddl_open 0 pwl(0 0 100n 0 1.1u {vddl})
+xdriver_open in_open 0 vddl_open 0 sg13g2_buf_1
+xshift_open in_open out_open outb_open vddl_open vcc_open 0 level_up
+xload_outb_open outb_open 0 cap_cmim w=5.8u l=5.8u
+vcc_coupled vcc_coupled 0 pwl(0 0 100n 0 1.1u {vdd})
+vddl_coupled vddl_coupled 0 pwl(0 0 100n 0 1.1u {vddl})
+xdriver_coupled in_coupled 0 vddl_coupled 0 sg13g2_buf_1
+xshift_coupled in_coupled out_coupled outb_coupled vddl_coupled vcc_coupled 0 level_up
+xload_out_coupled out_coupled 0 cap_cmim w=4.5u l=4.5u
+xload_out_coupled_vcc out_coupled vcc_coupled cap_cmim w=3.6u l=3.6u
+xload_outb_coupled outb_coupled 0 cap_cmim w=5.8u l=5.8u
+
+* load every ramp output with about 50 fF
+xload_out_together out_together 0 cap_cmim w=5.8u l=5.8u
+xload_outb_together outb_together 0 cap_cmim w=5.8u l=5.8u
+xload_out_together_slow out_together_slow 0 cap_cmim w=5.8u l=5.8u
+xload_outb_together_slow outb_together_slow 0 cap_cmim w=5.8u l=5.8u
+xload_out_vcc_first out_vcc_first 0 cap_cmim w=5.8u l=5.8u
+xload_outb_vcc_first outb_vcc_first 0 cap_cmim w=5.8u l=5.8u
+xload_out_vddl_first out_vddl_first 0 cap_cmim w=5.8u l=5.8u
+xload_outb_vddl_first outb_vddl_first 0 cap_cmim w=5.8u l=5.8u
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(out_fast) v(outb_fast) v(out_slow) v(outb_slow) v(out_late) v(outb_late) v(out_lost) v(outb_lost) v(vcc_lost)
-tran 1n 12u 0 5n
+save v(out_together) v(outb_together) v(vcc_together) v(out_together_slow) v(outb_together_slow) v(vcc_together_slow)
+save v(out_vcc_first) v(outb_vcc_first) v(vcc_first) v(out_vddl_first) v(outb_vddl_first) v(vcc_second)
+save v(out_open) v(outb_open) v(vcc_open) v(out_coupled) v(outb_coupled) v(vcc_coupled)
+tran 1n 22.1u 0 5n
 let vcc_level = v(vcc_lost)[0]
 let half = vcc_level / 2
 
@@ -73,6 +121,25 @@ echo power_errors = $&power_errors
 echo out_absent_max_v = $&out_absent_max_v
 echo outb_absent_min_v = $&outb_absent_min_v
 echo out_lost_fall_us = $&out_lost_fall_us
+
+* find the ramp excursions over every time point
+* These come from whole vectors rather than .meas, which keeps an old value when it fails. A run
+* that stops short of its end prints no figure, so the row fails.
+let ramp_out_max = max(vecmax(v(out_together)), vecmax(v(out_together_slow)))
+let ramp_out_max = max(ramp_out_max, max(vecmax(v(out_vcc_first)), vecmax(v(out_vddl_first))))
+let ramp_out_max = max(ramp_out_max, max(vecmax(v(out_open)), vecmax(v(out_coupled))))
+let ramp_outb_drop = max(vecmax(v(vcc_together) - v(outb_together)), vecmax(v(vcc_together_slow) - v(outb_together_slow)))
+let ramp_outb_drop = max(ramp_outb_drop, max(vecmax(v(vcc_first) - v(outb_vcc_first)), vecmax(v(vcc_second) - v(outb_vddl_first))))
+let ramp_outb_drop = max(ramp_outb_drop, max(vecmax(v(vcc_open) - v(outb_open)), vecmax(v(vcc_coupled) - v(outb_coupled))))
+let ramp_excursion_max_v = max(ramp_out_max, ramp_outb_drop)
+let run_end = time[length(time) - 1]
+if run_end ge 22.1u - 1n
+  echo ramp_out_max_v = $&ramp_out_max
+  echo ramp_outb_drop_max_v = $&ramp_outb_drop
+  echo ramp_excursion_max_v = $&ramp_excursion_max_v
+else
+  echo ramp cases stopped at $&run_end s
+end
 quit
 .endc
 .end
