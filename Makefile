@@ -8,7 +8,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := rf system powerdown
 
-.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order clean
+.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop clean
 
 all: rtl sim
 
@@ -81,6 +81,18 @@ supply-order: rtl extract
 	  echo "== $$bench at tt"; \
 	  $(SIGNOFF) sim benches/modes.toml $$bench --corner tt --samples 0 --out build/$$bench || exit 1; \
 	done
+
+# Whole circuit at the slow, cold crossing, both supplies ramped over 1 us with en low at first
+system-slow-cold: rtl extract
+	$(SIGNOFF) sim benches/crossings.toml system --corner slow_cold --samples 0 --out build/system_slow_cold
+
+# Search on a vcc that rises slowly through the detector's threshold, at the four corners
+slow-ramp: rtl extract
+	$(SIGNOFF) sim benches/system_cases.toml system_slow_ramp --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/slow_ramp
+
+# Short drop of en during the search
+en-drop: rtl extract
+	$(SIGNOFF) sim benches/system_cases.toml system_en_drop --corner tt --samples 0 --out build/en_drop
 
 # 100 mismatch seeds of the calibrated current at the typical corner
 mismatch: rtl extract

@@ -32,6 +32,7 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Slow level_up edge.** A pull-down with its source on the input made the input buffer sink the latch current, which took 1.6 to 8 ns. A thin-oxide inverter on vddl now drives it.
 - **Comparator memory.** An SR latch wired straight to the StrongARM outputs loaded them unequally with its stored state, so -0.5 mV after +0.5 mV still read 1. Equal inverters now buffer both outputs into a NOR latch.
 - **Kickback.** The StrongARM kick reached the 4 kohm vref node through both preamplifier stages (4.3 mV). Cascodes on the second stage and a smaller StrongARM pair brought it to 0.05 to 0.4 mV.
+- **Power-down lost in a supply ramp (design-review finding D6).** With both supplies ramping from zero at ss and -40 C and every input low, the level_up latch floated at about a third of vcc until vcc passed 1 V, the thick-oxide input pull-downs could not set it with vddl near 0.5 V, and the vddl-absent detector acts only above about 1.3 V of vcc. The enable shifter resolved the wrong way (level_power ramp excursion 1.26 V at ss_cold on the first cell, enb at 0.03 V and ena at 0.96 V in the whole circuit at the slow, cold crossing). A keeper pair gated by out and a 100 fF capacitor from outb to vcc gave 0.34 V, because b still floated and the outb pull-up conducted late. A second outb pull-up gated by out and a 125 fF capacitor gave 0.207 V on the bench, but the whole circuit's powerdown run at the slow, cold crossing still raised ena to 0.45 V and bit0 to bit7 to 1.2 V: those outputs drive PMOS gates or nothing, so out followed vcc through the gate loads of the new devices, and the keeper, which relied on a loaded out, never acted. The bench now has an unloaded case and one with part of the load on vcc, and an 18 fF capacitor from a to vcc with 54 fF on out sets the latch before any device conducts: the bench reads 0.243 V at worst over the corners and crossings, and the whole circuit 0.20 V.
 
 ## vcc detector
 
@@ -44,6 +45,7 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 
 - **en_a on code 0.** en_a stayed high for two clocks after a search that ended at 0. The active flag is now set from the final code at the last read.
 - **done on a dead comparator.** Because en is synchronised, an en drop just before the last read could still raise done on a reading from an unpowered comparator. The logic now waits two clocks before raising done or err.
+- **Short en drops missed (design-review finding D10).** en_a is en gated by the active flag, so any drop of en powers the analog part down at once and clears the comparator's held result, but the abort acted on en through a two-flop synchroniser, which misses a drop shorter than a clock. A drop between a strobe and its read then ended the search with done on a wrong code. With a comparator model that forgets its result when en_a falls, the logic bench gave 4,372 failures and 268 searches done on a wrong code over drops of 1 to 20 ns at ten phases of every clock (previous RTL, Icarus). A flop that en itself clears now holds every drop until the next clock edge, and the synchroniser reads that flop, so every drop before the last read aborts the search, and the search starts again once en is back and en_ack has fallen. A fall of en_ack after ACK aborts the search too. The extra flop delays en_sync by one clock, so a cal edge now counts three clocks after en rises (two before).
 
 ## Simulation
 
