@@ -282,3 +282,35 @@ exactly that.
        882ed7a in 11 min 18 s and 69.6 CPU-minutes, b22bdef
        (the last change to a deck) in 10 min 41 s and 65.4 CPU-minutes, both exit 0 with
        the same figures.
+   * - D6
+     - Power-down is lost during a supply ramp at cold: with both supplies ramped over
+       1 us and en low, level_up's latch settles the wrong way before its vddl-absent
+       detector can act, and ena, vb2 and bit8 rise.
+     - serious
+     - A keeper pair and a capacitor from a to vcc set the latch before any device
+       conducts, a capacitor on out holds it at ground, and a capacitor from outb to vcc
+       with a second pull-up carries outb up with vcc.
+     - ``level_ramp`` row (level_power, six ramp cases): 0.243 V at worst over the four
+       corners and the four crossings, against 1.26 V for the first cell at ss_cold.
+       ``pd_ramp`` row (powerdown, whole circuit, schematic): 0.20 V at worst over the
+       four corners and four crossings. ``make system-slow-cold`` not yet run.
+   * - D9
+     - A search on a slowly rising vcc runs below the supply range, where the DAC's current
+       per code falls (code 256 at ss_cold: 431 uA at 2.0 V and 137 uA at 1.75 V, against
+       447 uA at 2.2 V, schematic probe of the dac block bench's circuit).
+     - serious
+     - The logic aborts a search when en_ack falls after ACK and starts it again. The DAC
+       reference that holds its current from 1.75 V is not landed.
+     - Logic bench, en_ack dips of three clocks at every clock of a search (71 restarts,
+       code right in every case). ``dac_supply`` row and ``make slow-ramp`` pending
+       (signoff/pending).
+   * - D10
+     - A drop of en shorter than a clock during a search powers the analog part down but
+       escapes the synchronised abort, and the search ends with done on a wrong code.
+     - serious
+     - A flop cleared by en holds every drop until the next clock edge, so every drop
+       before the last read aborts the search, which starts again once en_ack has fallen.
+     - Logic bench: drops of 1, 3, 8, 14 and 20 ns at ten phases of every clock of a search
+       (3,600 restarts, 200 drops after the last read kept their search), failures 0 of
+       33,069 checks; the RTL before the fix gives 4,372 failures and 268 searches done
+       on a wrong code. ``make en-drop`` pending (signoff/pending).
