@@ -43,11 +43,11 @@ tran 100p 1.8u 0 2n
 * level_up outputs while the supplies ramp with en, strobe and code0 to code7 low
 * code8 follows vddl up, so its shifter is left out.
 let ramp = time le 1.2u
-let high_side = vecmax(ramp*v(x1.ena))
-let low_side = vecmax(ramp*(v(vcc) - v(x1.enb)))
-let ramp_excursion = high_side
-if low_side gt ramp_excursion
-  let ramp_excursion = low_side
+let ena_ramp_max = vecmax(ramp*v(x1.ena))
+let enb_ramp_drop = vecmax(ramp*(v(vcc) - v(x1.enb)))
+let ramp_excursion = ena_ramp_max
+if enb_ramp_drop gt ramp_excursion
+  let ramp_excursion = enb_ramp_drop
 end
 foreach node strobe_h bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
   let high_side = vecmax(ramp*v(x1.$node))
@@ -61,8 +61,6 @@ foreach node strobe_hb nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
     let ramp_excursion = low_side
   end
 end
-let ena_ramp_max = vecmax(ramp*v(x1.ena))
-let enb_ramp_drop = vecmax(ramp*(v(vcc) - v(x1.enb)))
 echo "ena_ramp_max_v = $&ena_ramp_max"
 echo "enb_ramp_drop_v = $&enb_ramp_drop"
 meas tran b1_pd max v(x1.b1) from=1.6u to=1.8u
