@@ -28,11 +28,14 @@ xmn_bias_off bias enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 * first preamplifier stage
 * six bias units, about 50 uA
 xmn_tail1 tail1 bias gnd gnd sg13_hv_nmos w=12u l=2u ng=6
-* 600 um2 a side keeps the pair's threshold mismatch near 0.4 mV (1 sigma), and the width puts it
-* in weak inversion for the largest gm at 25 uA
-xmn_first_inp first_m inp tail1 gnd sg13_hv_nmos w=300u l=2u ng=20
-xmn_first_inm first_p inm tail1 gnd sg13_hv_nmos w=300u l=2u ng=20
-* 26 kohm drops 0.5 to 0.8 V for a gain of 11 to 15, with the pair still saturated while its
+* 900 um2 a side keeps the pair's threshold mismatch near 0.33 mV (1 sigma), which dominates the
+* offset. The area is added in length, because width adds overlap capacitance that the first
+* stage's gain multiplies on inm. inm must settle through its 4 kohm source, and the first stage
+* from saturation, within 60 ns of a 20 mV step. At l=4u the +0.5 mV decision after -20 mV fails
+* at ff, 85 C and 2.1 V, where the pair has under 0.2 V of drain voltage.
+xmn_first_inp first_m inp tail1 gnd sg13_hv_nmos w=300u l=3u ng=20
+xmn_first_inm first_p inm tail1 gnd sg13_hv_nmos w=300u l=3u ng=20
+* 26 kohm drops 0.5 to 0.8 V for a gain near 11 at tt, with the pair still saturated while its
 * gates sit 0.2 V below vcc
 xr_first_m vcc first_m gnd rppd w=2u l=200u
 xr_first_p vcc first_p gnd rppd w=2u l=200u
@@ -47,9 +50,10 @@ xmn_second_inm second_cascode_p first_m tail2 gnd sg13_hv_nmos w=40u l=1u ng=4
 * They sit near vcc - 1 V, which leaves the pair at least 0.4 V of drain voltage.
 xmn_second_cascode_m second_m vcc second_cascode_m gnd sg13_hv_nmos w=10u l=0.45u ng=2
 xmn_second_cascode_p second_p vcc second_cascode_p gnd sg13_hv_nmos w=10u l=0.45u ng=2
-* 40 kohm of rhigh tracks the rhigh bias, so the drop stays at 0.5 to 0.6 V at every corner
-xr_second_m vcc second_m gnd rhigh w=1u l=29u
-xr_second_p vcc second_p gnd rhigh w=1u l=29u
+* 49 kohm of rhigh tracks the rhigh bias, so the drop stays near 0.65 V (0.55 to 0.75 V from
+* fast and hot to ff and cold). The extra gain divides the StrongARM's offset.
+xr_second_m vcc second_m gnd rhigh w=2u l=70u
+xr_second_p vcc second_p gnd rhigh w=2u l=70u
 
 * StrongARM latch
 * The input pair is kept small because its gate charge is the kick that reaches inm, and the
