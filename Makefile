@@ -49,7 +49,7 @@ signoff: rtl extract
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-BLOCK_BENCHES := comparator comparator_offset level level_power dac dac_wake dac_compliance cosim bias vcc_good
+BLOCK_BENCHES := comparator comparator_offset level level_power dac dac_wake dac_compliance dac_supply cosim bias vcc_good
 
 blocks: rtl extract
 	@for bench in $(BLOCK_BENCHES); do \
@@ -59,7 +59,7 @@ blocks: rtl extract
 	  done; \
 	done
 
-CROSSING_BENCHES := comparator level level_power dac_wake bias rf vcc_good
+CROSSING_BENCHES := comparator level level_power dac_wake dac_supply bias rf vcc_good
 CROSSINGS := slow_cold,fast_hot,ss_fast_passives,ff_slow_passives
 
 # Supply and temperature crossings, and passives against transistors (benches/crossings.toml)

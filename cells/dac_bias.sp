@@ -33,7 +33,8 @@ xns3 st enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1     ; minimum switch
 * core-up detector
 * rdy rises once nc carries the core current. It is low in power-down and
 * during the start, with no glitch at the en edges, so it holds the
-* follower, the preset and the level shift until the core is up.
+* follower, the low-supply sink, the preset and the level shift until the
+* core is up.
 xpu upb gnd vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1    ; weak, loses to xnu below a fifth of the core current
 xnu upb nc gnd gnd sg13_hv_nmos w=1u l=1u ng=1        ; a quarter of xn2
 xpr rdy upb vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1     ; minimum
@@ -78,6 +79,21 @@ xf4 fx dg pbias pbias sg13_hv_pmos w=40u l=0.5u ng=1  ; one of five
 xnfx fx rdy gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1    ; enable switch, wide to pull pbias down fast
 xd pbias pbias vcc vcc sg13_hv_pmos w=96u l=2.5u ng=64 ; 64 DAC-unit fingers, about 130 uA through the follower
 
+* low-supply sink
+* Below about 2 V at -40 C the follower reaches its floor with dg at 0 V, and sa
+* falls below the follower's working range. xq then lets g rise and xo pulls
+* pbias on down. Above that supply xq holds g at 0 V and xo is off. The
+* sink's current comes from a diode of its own, because a mirror gate on pc
+* slowed the core and with it the wake-up. A sink of 256 uA put the loop's
+* unity gain at 70 MHz and its margin at 45 deg where the sink acts, so its
+* current is held near what the floor needs.
+xq g sa gnd gnd sg13_hv_nmos w=1.5u l=1u ng=1         ; xnl's current density, so it lets go as dg reaches 0 V
+xnpb pb nc gnd gnd sg13_hv_nmos w=1u l=1u ng=1        ; a quarter of xn2, a light load on nc
+xppb pb pb vcc vcc sg13_hv_pmos w=2u l=2u ng=1        ; a quarter of xp1
+xpg g pb vcc vcc sg13_hv_pmos w=6u l=2u ng=1          ; three times xppb, 12 uA
+xng g g gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1         ; mirror input, takes what xq leaves
+xo pbias g gnd gnd sg13_hv_nmos w=32u l=0.5u ng=16    ; 16 times xng, about 190 uA at most
+
 * power-down
 xpdc pc en vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1      ; minimum switch
 xndc nc enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1     ; minimum switch
@@ -85,5 +101,6 @@ xndk ncas enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1   ; minimum switch
 xpdb pbias en vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1   ; lifts the 7 pF line to vcc within about 50 ns
 xpsa sa rdy vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1     ; minimum switch
 xndg dg rdyb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1    ; minimum switch
+xndq g rdyb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1     ; minimum switch
 
 .ends dac_bias

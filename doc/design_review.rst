@@ -293,17 +293,23 @@ exactly that.
      - ``level_ramp`` row (level_power, six ramp cases): 0.243 V at worst over the four
        corners and the four crossings, against 1.26 V for the first cell at ss_cold.
        ``pd_ramp`` row (powerdown, whole circuit, schematic): 0.20 V at worst over the
-       four corners and four crossings. ``make system-slow-cold`` not yet run.
+       four corners and four crossings. ``make system-slow-cold`` (system bench at the
+       slow, cold crossing, schematic with the extracted core and DAC, after the D9 and
+       comparator changes): every system row met, wake_settle 58.3 ns.
    * - D9
      - A search on a slowly rising vcc runs below the supply range, where the DAC's current
        per code falls (code 256 at ss_cold: 431 uA at 2.0 V and 137 uA at 1.75 V, against
        447 uA at 2.2 V, schematic probe of the dac block bench's circuit).
      - serious
-     - The logic aborts a search when en_ack falls after ACK and starts it again. The DAC
-       reference that holds its current from 1.75 V is not landed.
-     - Logic bench, en_ack dips of three clocks at every clock of a search (71 restarts,
-       code right in every case). ``dac_supply`` row and ``make slow-ramp`` pending
-       (signoff/pending).
+     - The DAC reference keeps its follower and gains a sink beside it that pulls pbias on
+       down once the follower reaches its floor, so the DAC holds its current per code
+       down to 1.75 V. The logic aborts a search when en_ack falls after ACK and starts it
+       again.
+     - ``dac_supply`` row (code 256 held at nine levels of vcc from 2.3 to 1.75 V): spread
+       1.68 to 1.85 % at the four corners against 2 %. ``make slow-ramp`` (schematic with
+       the extracted core and DAC): every row met at the four corners, pair current +0.9
+       to +2.1 % after searches that ended at 1.89 to 1.92 V. Logic bench, en_ack dips of
+       three clocks at every clock of a search (71 restarts, code right in every case).
    * - D10
      - A drop of en shorter than a clock during a search powers the analog part down but
        escapes the synchronised abort, and the search ends with done on a wrong code.
@@ -313,4 +319,6 @@ exactly that.
      - Logic bench: drops of 1, 3, 8, 14 and 20 ns at ten phases of every clock of a search
        (3,600 restarts, 200 drops after the last read kept their search), failures 0 of
        33,069 checks; the RTL before the fix gives 4,372 failures and 268 searches done
-       on a wrong code. ``make en-drop`` pending (signoff/pending).
+       on a wrong code. ``make en-drop`` (en low for 8 ns after the bit-7 strobe, tt,
+       schematic with the extracted core and DAC): the search restarted and ended on code
+       254 with the pair current -0.31 % from target, every system row met.

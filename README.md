@@ -75,6 +75,9 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 | `make blocks` | Runs every block bench and the bias bench at the four corners with `signoff sim` |
 | `make crossings` | Runs each block's shortest bench at four crossings of supply, temperature and passives against transistors, set in `benches/crossings.toml` (results in doc/crossings.md) |
 | `make supply-order` | Runs the whole circuit with each supply ramped 2 us after the other |
+| `make system-slow-cold` | Runs the system bench at the slow, cold crossing (ss, -40 C, vcc 2.3 V, vddl 1.08 V) |
+| `make slow-ramp` | Runs the whole circuit at the four corners with en high from the start and vcc rising at 22 mV/us from 1.84 V until it steps to the corner's supply (`benches/system_cases.toml`) |
+| `make en-drop` | Runs the whole circuit at tt with en low for 8 ns between the bit-7 strobe and its read |
 | `make mismatch` | Runs the cal bench over 100 mismatch seeds at tt |
 | `make vcc-good-mismatch` | Runs the vcc_good bench over 16 mismatch samples at each of the four corners |
 | `make logic` | Runs the calibration-logic bench in Icarus |
@@ -91,7 +94,7 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 | clk | input | vddl | 50 MHz clock |
 | rst_n | input | vddl | Reset, active low. Must stay low until vddl is within range |
 | en | input | vddl | Enable. Low powers the analog part down and keeps the code |
-| cal | input | vddl | A rising edge while enabled and idle starts a new search |
+| cal | input | vddl | A rising edge while enabled and idle starts a new search, counted from the third clock after en rises |
 | done | output | vddl | High once a search has ended on a code strictly inside 1 to 510 |
 | err | output | vddl | High when a search ended at 0 or 511 |
 | code[8:0] | output | vddl | The DAC code in use |
@@ -100,7 +103,16 @@ The analog part is the subcircuit `dewbeam` in `cells/dewbeam.sp`, whose logic-s
 
 ## Calibration sequence
 
-After reset the first high level on en starts a search. The logic applies code 256 and raises en_a together, waits for en_ack, then 8 clocks. en_ack is en_a returned through level_up, a vcc detector and level_down, so it stays low until vcc has passed about 1.88 V (`cells/vcc_good.sp`, a bandgap comparator of two npn13G2 units against 48). A search therefore never starts on a supply that is still ramping, whichever supply comes up first. For each bit from the top it sets the bit, waits 5 clocks, strobes the comparator for one clock and reads it on the next, and keeps the bit while vsense lies above vref. Two clocks after the last read it raises done, or err at either end of the range. en low during a search aborts it. Once done is high, en drives en_a through gates alone.
+After reset the first high level on en starts a search. The logic applies code 256 and raises en_a together, waits for en_ack, then 8 clocks. en_ack is en_a returned through level_up, a vcc detector and level_down, so it stays low until vcc has passed about 1.88 V (`cells/vcc_good.sp`, a bandgap comparator of two npn13G2 units against 48). For each bit from the top it sets the bit, waits 5 clocks, strobes the comparator for one clock and reads it on the next, and keeps the bit while vsense lies above vref. Two clocks after the last read it raises done, or err at either end of the range. Once done is high, en drives en_a through gates alone.
+
+The detector's threshold spreads down to about 1.81 V over mismatch, so a search that starts while vcc is still ramping slowly can run below the supply range. The DAC and its reference hold the current of a code within 2 % from 1.75 to 2.3 V (dac_supply bench), so a code found there still gives the calibrated current once vcc has reached 2.1 to 2.3 V.
+
+A search is aborted, and started again, in two cases:
+
+- en falls during the search, for however short a time. A flop that en clears holds a drop shorter than a clock until the next edge. The new search starts on the next enable.
+- en_ack falls after the search has passed its wait for en_ack, which happens when vcc falls below the detector's threshold. The new search starts once en_ack has fallen and risen again.
+
+A rising edge of cal counts only from the third clock after en rises.
 
 ## Layout of the repository
 

@@ -25,6 +25,13 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Start-up order at the top level.** level_up raises ena about 0.2 ns before enb falls, so a kick on en was lost in its own pull-down and the core started 15 to 20 ns late, after the follower and preset had already moved pbias. The kick now comes from a local inverse of enb and the follower waits for a core-up detector.
 - **Wake-up past 40 ns at the outer corners.** The DAC current reaches 2 % of final in 34.8 ns at tt, 43 to 45 ns at ff_cold and 68 to 71 ns at ss. Three causes were seen in the waveforms: the preset of the compensation node is 0.1 to 0.2 V off depending on corner, the core's cascode node settles slowly at ss, and the follower's gate starts at 0 V. Six variants were tried and dropped: a cascode diode in the nc branch (+79 % peak at tt), a full-current cascode bias (current -3 to -6 %), a smaller diode load (loop out of range at ss_cold), twice the zero resistor with half the capacitors (27.8 deg at ff_cold), the zero resistor shorted for 15 ns (50 ns at tt) and a kick follower on ncas (+176 % at ff_cold).
 - **Wake-up still slow (first circuit).** pbias settles within 1 % in 32 to 55 ns over the corners against a 35 ns plan figure. The DAC current is within 5 % within 54 ns at worst (block bench). The wake row holds at tt with -0.64 %.
+- **Current lost below 2 V (design-review finding D9).** A search on a slowly rising vcc runs from about 1.87 V, and there the DAC current per code fell (code 256 at ss_cold: 446.6 uA at 2.2 V, 431.1 at 2.0 V, 358.5 at 1.95 V, 136.9 at 1.75 V, schematic probe of the dac block bench's circuit). The output follower's gate dg had reached 0 V, so pbias could fall no lower than the follower's own Vsg of 0.7 to 0.82 V, while the DAC at -40 C needs pbias near 0.58 V at 1.75 V. The same floor took the loop's gain away at the crossing of slow transistors with fast passives. Five circuits were tried, each on the bias bench at the four corners and on the dac_supply bench:
+  1. An NMOS sink for pbias behind an inverting stage in place of the follower. It held the current within 1.4 % from 1.75 to 2.3 V with a 57 to 63 dB loop, but the sink is a current drive, and the loop node wound down while the 7 pF gate line slewed, so the DAC current reached 2 % of final 112 to 199 ns after enable with peaks of +29 to +55 %. Dropped.
+  2. The follower kept, with a sink beside it that acts only at its floor: an NMOS xq on sa holds the sink's gate near 0 V while sa lies in the follower's range. With the sink's current mirrored straight from the core's pc node, the DAC current at tt reached 2 % of final in 56 ns (35.7 ns before), and the system bench's wake_settle read 62.3 ns at tt against its 60 ns row. With the sink held off for good the wake-up stayed as slow, and with the mirror gate taken off pc it came back to 35.7 ns, so the gate on pc slowed the core.
+  3. The sink's current taken from four DAC units on pbias. The wake-up was the follower's again, but pbias, the sink's current and the sink form a loop of their own that adds gain as pbias falls, and the phase margin at ss_fast_passives fell to 24 deg. Dropped.
+  4. The sink's current from a diode of its own, fed from nc by a quarter unit. Wake-up was the follower's, but with 256 uA of sink the loop's unity gain at ss_fast_passives reached 70 MHz with a 45.5 deg margin. Degenerating xq by 100 kohm raised the margin to 55 deg, but the system bench's wake_settle then read 61.3 ns at ss_hot, and the loop's gain at DC at ss_cold rose from 45.5 to 51.2 dB, so the sink was acting at 2.1 V. A degenerated xq cannot pull g below its own source, which is the likely cause (not checked on the waveforms). A 1 kohm resistor under xo cut the sink's current below what the floor needs at ss_cold. A capacitor from g to pbias lowered the margin.
+  5. The circuit of attempt 4 with the sink held to about 190 uA and xq at xnl's current density, so that it lets go as dg reaches 0 V. Kept. At ss_fast_passives the loop has 51.3 dB at DC, a 71.4 deg margin and a unity gain at 37 MHz. Wake-up within 2 % in 36.9, 68.6, 66.0 and 42.8 ns at tt, ss_cold, ss_hot and ff_cold (35.7, 68.9, 67.6 and 43.1 ns before), phase margin 73 to 100 deg at the four corners (bias bench).
+  A first probe with vcc ramped at 100 mV/us showed a dip of up to 1.2 % near 1.9 V. Held levels show none: the DAC's source capacitance to vcc carries a displacement current of about 0.2 % at 50 mV/us, so the dac_supply bench holds vcc at nine levels. With the kept circuit its spread from 1.75 to 2.3 V is 1.68 to 1.85 % over the four corners (2 % row).
 
 ## Comparator and level shifters
 
@@ -32,6 +39,7 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Slow level_up edge.** A pull-down with its source on the input made the input buffer sink the latch current, which took 1.6 to 8 ns. A thin-oxide inverter on vddl now drives it.
 - **Comparator memory.** An SR latch wired straight to the StrongARM outputs loaded them unequally with its stored state, so -0.5 mV after +0.5 mV still read 1. Equal inverters now buffer both outputs into a NOR latch.
 - **Kickback.** The StrongARM kick reached the 4 kohm vref node through both preamplifier stages (4.3 mV). Cascodes on the second stage and a smaller StrongARM pair brought it to 0.05 to 0.4 mV.
+- **Offset at the edge of its row.** After devices were added to level_up, the kit drew a different mismatch for each comparator sample, and tt sample 9 read -1.528 mV against the 1.5 mV row (16 samples from -1.528 to +0.651 mV, clean-clone CI run of a6c77ed). DC sweeps of the same 16 samples, which split the offset by stage, put a sigma of 0.52 mV on the first pair, 0.12 mV each on its loads and the second stage, and 0.13 mV on the StrongARM. In sample 9 the first pair's threshold draws differ by about 3 sigma. A wider first pair, at 600u and up to 1600u, left wrong decisions at ff_cold or at ff_slow_passives, because its overlap capacitance, multiplied by the first stage's gain, slows inm's settling through its 4 kohm source. A pair of l=4u passed at the four corners but read +0.5 mV after -20 mV wrongly at fast_hot, where it has under 0.2 V of drain voltage. The pair is now 300u by 3u, and the second stage's loads are 49 kohm for more gain ahead of the StrongARM. The 16 samples at tt lie within -1.284 and +0.530 mV, the decisions hold at the four corners and the four crossings, and kickback fell at each of them (0.385 mV at worst, ff_slow_passives).
 - **Power-down lost in a supply ramp (design-review finding D6).** With both supplies ramping from zero at ss and -40 C and every input low, the level_up latch floated at about a third of vcc until vcc passed 1 V, the thick-oxide input pull-downs could not set it with vddl near 0.5 V, and the vddl-absent detector acts only above about 1.3 V of vcc. The enable shifter resolved the wrong way (level_power ramp excursion 1.26 V at ss_cold on the first cell, enb at 0.03 V and ena at 0.96 V in the whole circuit at the slow, cold crossing). A keeper pair gated by out and a 100 fF capacitor from outb to vcc gave 0.34 V, because b still floated and the outb pull-up conducted late. A second outb pull-up gated by out and a 125 fF capacitor gave 0.207 V on the bench, but the whole circuit's powerdown run at the slow, cold crossing still raised ena to 0.45 V and bit0 to bit7 to 1.2 V: those outputs drive PMOS gates or nothing, so out followed vcc through the gate loads of the new devices, and the keeper, which relied on a loaded out, never acted. The bench now has an unloaded case and one with part of the load on vcc, and an 18 fF capacitor from a to vcc with 54 fF on out sets the latch before any device conducts: the bench reads 0.243 V at worst over the corners and crossings, and the whole circuit 0.20 V.
 
 ## vcc detector
