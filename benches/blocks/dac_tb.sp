@@ -69,7 +69,7 @@ save vbm pbias i(vidac) i(vsup)
 
 * step through the codes and the supply
 echo "stepping codes 256 255 0 1 2 128 511, then vcc 2.1 V and 2.3 V at code 256"
-tran 20p 1970n 0 50p
+tran 0.5n 1970n 0 1n
 let idac = i(vidac)*1e6
 let ibias = (i(vsup) - i(vidac))*1e6
 meas tran dac_ua_code256 avg idac from=430n to=460n
@@ -94,15 +94,15 @@ print lsb_ua dnl_255_256_lsb supply_change_pct
 * repeat the wake-up at each temperature, code 256
 echo "code 256 at -40, 27 and 85 C"
 option temp=-40
-tran 20p 470n 0 50p
+tran 0.5n 470n 0 1n
 let idac = i(vidac)*1e6
 meas tran dac_ua_256_tm40 avg idac from=430n to=460n
 option temp=27
-tran 20p 470n 0 50p
+tran 0.5n 470n 0 1n
 let idac = i(vidac)*1e6
 meas tran dac_ua_256_t27 avg idac from=430n to=460n
 option temp=85
-tran 20p 470n 0 50p
+tran 0.5n 470n 0 1n
 let idac = i(vidac)*1e6
 meas tran dac_ua_256_t85 avg idac from=430n to=460n
 .endc

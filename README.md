@@ -24,33 +24,36 @@ Lb, Le and Lc are lumped coils with a Q of 10 at 13 GHz and stay outside the dra
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 46103e3 (`signoff run signoff/dewbeam.toml`), and the run of b22bdef, whose decks differ only in comments, gave the same values in every configuration, with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The figures at tt are at 2.2 V and 27 C; the corners are those of the locked specification.
+Every figure below comes from the clean-clone CI run of 793db16 (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The figures at tt are at 2.2 V and 27 C; the corners are those of the locked specification.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| S21, least over 12 to 14 GHz (dB) | at least 12 | 15.64 | 15.52 | 13.58 | 17.50 | rf |
+| S21, least over 12 to 14 GHz (dB) | at least 12 | 15.63 | 15.51 | 13.60 | 17.49 | rf |
 | Noise figure, greatest over 12 to 14 GHz (dB) | at most 4.0 | 2.34 | 2.08 | 3.17 | 1.65 | rf (.noise) |
-| S11, greatest over 12 to 14 GHz (dB) | at most -7 | -14.65 | -12.43 | -9.74 | -9.66 | rf |
+| S11, greatest over 12 to 14 GHz (dB) | at most -7 | -14.65 | -12.43 | -9.73 | -9.67 | rf |
 | mu, least over 0.1 to 40 GHz | at least 1 | 1.070 | 1.064 | 1.063 | 1.078 | rf |
-| Gain of a 13 GHz transient tone (dB) | | 16.65 | 16.66 | 14.81 | 18.19 | rf |
-| S21 at 13 GHz (dB) | | 16.61 | 16.65 | 14.78 | 18.16 | rf |
+| Gain of a 13 GHz transient tone (dB) |  | 16.65 | 16.66 | 14.81 | 18.19 | rf |
+| S21 at 13 GHz (dB) |  | 16.60 | 16.64 | 14.80 | 18.16 | rf |
 | Collector-emitter voltage, enabled (V) | at most 1.5 | 1.02 | 0.95 | 0.94 | 1.25 | rf |
-| Final code | | 254 | 250 | 319 | 183 | rf |
-| Collector current after calibration (%) | within 5 | -0.10 | +0.12 | +0.23 | -0.41 | rf |
-| Collector current after calibration, 16 mismatch samples (%) | within 5 | -1.28 to +0.61 | -0.76 to +0.44 | -0.60 to +1.00 | -1.57 to +0.76 | cal |
+| Final code |  | 254 | 250 | 319 | 183 | rf |
+| Collector current after calibration (%) | within 5 | -0.09 | +0.11 | +0.23 | -0.41 | rf |
+| Collector current after calibration, 16 mismatch samples (%) | within 5 | -1.09 to +0.77 | -0.96 to +0.60 | -0.71 to +0.89 | -1.27 to +0.54 | cal |
 | Collector current after the clocked search (%) | within 5 | -0.31 | -0.02 | +0.14 | -0.78 | system |
-| Calibration time (us) | at most 2 | 1.605 | 1.605 | 1.605 | 1.605 | system |
+| Calibration time (us) | at most 2 | 1.625 | 1.625 | 1.625 | 1.625 | system |
 | Gain of a 13 GHz tone, whole circuit (dB) | at least 12 | 16.62 | 16.64 | 14.78 | 18.17 | system |
-| Wake-up error 100 ns after enable (%) | within 5 | +0.13 | -0.45 | -0.19 | +0.04 | system |
-| Wake-up error with vcc moved to the other end of its range (%) | within 5 | +0.68 | +1.44 | +1.34 | -1.27 | system |
-| Time to settle within 5 % after enable (ns) | at most 60 | 47.2 | 55.3 | 57.3 | 42.5 | system |
-| Largest collector-emitter voltage over the run (V) | at most 1.6 | 1.31 | 1.33 | 1.42 | 1.44 | system |
-| Total power (mW) | at most 24 at tt | 13.79 | 12.40 | 12.98 | 14.84 | system |
+| Wake-up error 100 ns after enable (%) | within 5 | +0.14 | -0.46 | -0.17 | +0.04 | system |
+| Wake-up error with vcc moved to the other end of its range (%) | within 5 | +0.70 | +1.45 | +1.39 | -1.27 | system |
+| Time to settle within 5 % after enable (ns) | at most 60 | 50.2 | 55.3 | 59.4 | 42.8 | system |
+| Largest collector-emitter voltage over the run (V) | at most 1.6 | 1.31 | 1.33 | 1.42 | 1.49 | system |
+| Total power (mW) | at most 24 at tt | 13.83 | 12.43 | 13.01 | 14.89 | system |
 | Collector-emitter voltage in power-down (V) | at most 1.5 | 0.25 | 0.31 | 0.22 | 0.28 | powerdown |
-| Bases in power-down (mV) | at most 50 | 0.50 | 0.33 | 4.42 | 0.19 | powerdown |
-| Power-down current at 85 C (uA, stretch) | at most 1 | 0.16 | 0.14 | 0.14 | 0.27 | powerdown |
+| Bases in power-down (mV) | at most 50 | 0.48 | 0.33 | 4.58 | 0.19 | powerdown |
+| Power-down current at 85 C (uA, stretch) | at most 1 | 0.18 | 0.16 | 0.16 | 0.29 | powerdown |
+| DAC current spread at code 256, vcc 1.75 to 2.3 V (%) | at most 2 | 1.70 | 1.72 | 1.85 | 1.68 | dac_supply |
 
-Lb's series loss is the largest noise contributor: 36.7 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, the cal bench gives a figure in all 64 samples at the four corners and puts the collector current within -1.57 and +1.00 % of target. Over 100 mismatch seeds at tt (`make mismatch` at 46103e3, cal bench, schematic with the extracted core and DAC) the calibrated collector current lies within -1.28 and +0.77 % of target, with a mean of -0.09 % and a standard deviation of 0.41 %, and every seed gives a figure. With iref open, err rises and done stays low at every corner.
+Lb's series loss is the largest noise contributor: 36.6 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, the cal bench gives a figure in all 64 samples at the four corners and puts the collector current within -1.27 and +0.89 % of target. Over 100 mismatch seeds at tt (`make mismatch` at 46103e3, cal bench, schematic with the extracted core and DAC, before the DAC reference's low-supply sink and the comparator's longer pair) the calibrated collector current lies within -1.28 and +0.77 % of target, with a mean of -0.09 % and a standard deviation of 0.41 %, and every seed gives a figure. With iref open, err rises and done stays low at every corner.
+
+The start-up cases outside CI were run on the circuit of 793db16 (schematic with the extracted core and DAC), and every row of `benches/system_cases.toml` and of the system bench was met. With vcc rising slowly through the detector's threshold (`make slow-ramp`), the searches ended with vcc at 1.89 to 1.92 V on codes 257, 252, 321 and 186 at tt, ss_cold, ss_hot and ff_cold, and the pair current on the corner's supply was +1.47, +1.15, +0.92 and +2.07 % from target. An 8 ns drop of en after the bit-7 strobe (`make en-drop`) aborted the search, which started again and ended on code 254 with the pair current -0.31 % from target. At the slow, cold crossing (`make system-slow-cold`) the pair current settled within 5 % 58.3 ns after enable.
 
 The cal bench runs the search alone: the whole circuit with kit buffers driving the logic-side ports, one transient that stops after each strobe, sets the next trial code and goes on, then 400 ns on the final code. The rf bench runs the same search (`benches/search.inc`) and then takes its small-signal figures on the final code. In an earlier version, in which the rf bench ran every mismatch sample, S21 at 13 GHz lay within 0.05 dB of the transient tone in each of 100 seeds at tt (`make mismatch` at 1e7963a).
 

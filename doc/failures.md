@@ -70,3 +70,4 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **CI cost of the search.** The rf bench found the code by nine transient operating points of 1 us each, one a bit, and ran in all 68 of CI's runs, 64 of them mismatch samples that need only the current. CI took 32 min 18 s and 210 CPU-minutes on 8 cores. The search now runs in a bench of its own, cal, as one transient that stops after each strobe and sets the next trial code from ngspice's control loop (benches/search.inc, which the rf bench shares). Each trial waits 200 ns, which a run on the settled current showed to be twice the time the pair current needs to come within 0.01 % of its final value at tt. With 400 ns, 10 ns steps and 1 us of transient op, the code and current were the same at the four corners. A truncation-error tolerance of 20 in place of 7 left the code and current of 16 mismatch samples at tt unchanged and cut a third of the run. A cal run took 20.9 s on average in the clean-clone CI run of 46103e3, against 109 s for the old search alone, and the whole CI run 13 min 42 s and 83.8 CPU-minutes.
 - **Search stop passed over.** A first version of the single-transient search stopped on time equal to each period's end. At the fast_hot crossing no time step landed on the third stop, so every later bit was read one period late and the search ended on code 224 while the circuit held 225 (make crossings). Each stop now waits for the first time point past its period's end and is deleted once read, and a read more than 20 ns late stops the run (tests/test_cal_search.py applies a late stop to a copy and expects the run to stop).
 - **Clock edges through a kit buffer.** In the system bench the 50 MHz clock went through a 200 ohm resistor and a kit buffer before its bridge into the logic. No analog node uses it, but its edges took a third of the run's time steps (38,498 accepted steps and 560 s at tt against 25,103 and 405 s without it). With the clock straight from the digital oscillator into the logic, ngspice stopped with 'time reversal in Icarus Shim VPI' at 3.11 us in three of eight runs (system at tt, iref_absent at ss_cold and ff_cold), where a rejected step went back past a clock edge that the logic had already taken. The clock now passes through its output bridge's 100 ps ramp and back through an input bridge, with no buffer. The six runs of system and iref_absent at tt, ss_cold and ff_cold then finished with the figures of the buffered clock (code, err and done alike, calibration time within 0.1 ns), system at tt in 313 s.
+- **CI cost of the dac bench.** The dac bench read static averages over 30 ns windows but ran its transients with 50 ps steps, 88 s a run, and the clean-clone CI run of 793db16 took 19 min 39 s and 118 CPU-minutes against a budget of 20 minutes and 120. With 1 ns steps a run takes about 14 s, and at tt and ff_cold every figure of the bench is the same to five digits except the step from code 255 to 256, which moved by 5e-5 LSB (signoff sim of the bench before and after).
