@@ -35,8 +35,7 @@ xmn_tail1 tail1 bias gnd gnd sg13_hv_nmos w=12u l=2u ng=6
 * at ff, 85 C and 2.1 V, where the pair has under 0.2 V of drain voltage.
 xmn_first_inp first_m inp tail1 gnd sg13_hv_nmos w=300u l=3u ng=20
 xmn_first_inm first_p inm tail1 gnd sg13_hv_nmos w=300u l=3u ng=20
-* 26 kohm drops 0.5 to 0.8 V for a gain near 11 at tt, with the pair still saturated while its
-* gates sit 0.2 V below vcc
+* 26 kohm drops 0.5 to 0.85 V over the corners and crossings, for a gain near 11 at tt
 xr_first_m vcc first_m gnd rppd w=2u l=200u
 xr_first_p vcc first_p gnd rppd w=2u l=200u
 
