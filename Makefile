@@ -8,7 +8,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := rf system powerdown
 
-.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop clean
+.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop curves schematic clean
 
 all: rtl sim
 
@@ -108,6 +108,19 @@ vcc-good-mismatch: rtl extract
 	    --out build/vcc_good_mismatch/$$corner > build/vcc_good_mismatch/$$corner.log 2>&1 || { tail -n 12 build/vcc_good_mismatch/$$corner.log; exit 1; }; \
 	  head -n 2 build/vcc_good_mismatch/$$corner.log; \
 	done
+
+# Datasheet curves: rf with its noise run widened to 10 to 16 GHz at the four corners, and the
+# system run at tt, plotted into doc/
+curves: rtl extract
+	$(SIGNOFF) sim signoff/dewbeam.toml rf --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) \
+	  --at noise_from=10G --at noise_to=16G --at noise_points=61 --out build/curves
+	$(SIGNOFF) sim signoff/dewbeam.toml system --corner tt --samples 0 --out build/curves
+	$(PYTHON) scripts/plot_curves.py --rf build/curves/spec/rf --system build/curves/spec/system --out doc
+
+# The main benches with every block as its schematic, the drawn core and DAC too
+schematic: rtl
+	$(SIGNOFF) sim signoff/dewbeam.toml rf system powerdown --corner tt,ss_cold,ss_hot,ff_cold --samples 0 \
+	  --schematic -j $(JOBS) --out build/schematic
 
 clean:
 	rm -rf build spec

@@ -7,6 +7,12 @@ Dewbeam rf bench
 * on its last stop left ngspice's next transient interrupted at its first step.
 .param final_time=20n
 
+* noise grid on 0.1 GHz steps, the band alone in CI; make curves widens it to 10 to 16 GHz
+.param noise_from=12G noise_to=14G noise_points=21
+.csparam noise_from={noise_from}
+.csparam noise_to={noise_to}
+.csparam noise_points={noise_points}
+
 * supplies
 vcc vcc 0 dc {vdd}
 vddl vddl 0 dc {vddl}
@@ -136,6 +142,9 @@ echo "s11_max_db = $&s11_max"
 echo "s21_13g_db = $&s21_13g"
 echo "tone_error_db = $&sp_error"
 
+* curves for the datasheet, in the run's folder
+wrdata rf_sparameters.dat db(s_2_1) db(s_1_1) db(s_2_2) mu
+
 * check the operating point that .sp found for itself
 setplot previous
 echo "sp operating point from plot $curplotname"
@@ -148,22 +157,24 @@ reset
 opset
 optran 0 0 0 $kept_step 1.25u 0
 option method=$kept_method
-noise v(rfout) vp1 lin 21 12G 14G 1
+noise v(rfout) vp1 lin $&noise_points $&noise_from $&noise_to 1
+setplot previous
+let noise_band = (frequency ge 11.99e9) and (frequency le 14.01e9)
 
 * shares of the band's output noise from the coils' loss and the pair's buses, in percent
-let noise_power = onoise_total^2
-let noise_lb_pct = 100*onoise_total_r.x1.xlb.r1^2/noise_power
-let noise_le_pct = 100*onoise_total_r.x1.xle.r1^2/noise_power
-let noise_lc_pct = 100*onoise_total_r.x1.xlc.r1^2/noise_power
-let noise_bus_pct = 100*(onoise_total_r.x1.xrb1.r1^2 + onoise_total_r.x1.xre1.r1^2)/noise_power
+let noise_power = mean(noise_band*onoise_spectrum^2)
+let noise_lb_pct = 100*mean(noise_band*onoise_r.x1.xlb.r1^2)/noise_power
+let noise_le_pct = 100*mean(noise_band*onoise_r.x1.xle.r1^2)/noise_power
+let noise_lc_pct = 100*mean(noise_band*onoise_r.x1.xlc.r1^2)/noise_power
+let noise_bus_pct = 100*mean(noise_band*(onoise_r.x1.xrb1.r1^2 + onoise_r.x1.xre1.r1^2))/noise_power
 echo "noise_lb_pct = $&noise_lb_pct"
 echo "noise_le_pct = $&noise_le_pct"
 echo "noise_lc_pct = $&noise_lc_pct"
 echo "noise_bus_pct = $&noise_bus_pct"
-setplot previous
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
-let nf_max = vecmax(nf)
+let nf_max = vecmax(nf*noise_band - 1000*(1 - noise_band))
 echo "nf_max_db = $&nf_max"
+wrdata rf_noise.dat nf
 setplot previous
 echo "noise operating point from plot $curplotname"
 let noise_shift = 1000*max(abs(v(vcc) - v(x1.vsense) - $sense_ref), abs(v(x1.b1) - $base_ref))

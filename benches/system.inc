@@ -122,6 +122,9 @@ if settle3_ns gt wake_settle_ns
 end
 echo "wake settling: $&settle1_ns, $&settle2_ns and $&settle3_ns ns"
 
+* traces for the datasheet, in the run's folder
+wrdata system_trace.dat ic_pair code_value done_norm en_norm
+
 let cal_time_us = (t_done - t_release)*1e6
 let search_time_us = (t_done - t_ack)*1e6
 let code = floor(code_read + 0.5)

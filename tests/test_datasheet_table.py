@@ -1,0 +1,71 @@
+"""Datasheet table script."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import datasheet_table  # noqa: E402
+
+KNOWN = """row,where,value,unit,netlist
+s21,tt,15.6329,dB,schematic
+s21,ss_hot,13.6,dB,schematic
+ic_accuracy,tt sample 1,0.5,%,schematic
+ic_accuracy,tt sample 2,-1.25,%,schematic
+ic_accuracy,ss_cold sample 1,0.25,%,schematic
+pd_current,ff_cold temp=85,0.29,uA,schematic
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return str(path)
+
+
+def test_known_table(tmp_path):
+    print("printing a known table")
+    values, units = datasheet_table.read_values(write(tmp_path, KNOWN))
+    text = datasheet_table.table(values, units, ["s21", "ic_accuracy", "pd_current"])
+    lines = text.splitlines()
+    assert lines[0] == "| Row | Unit | tt | ss_cold | ss_hot | ff_cold |"
+    assert lines[2] == "| s21 | dB | 15.63 |  | 13.6 |  |"
+    assert lines[3] == "| ic_accuracy | % | -1.25 to 0.5 | 0.25 |  |  |"
+    assert lines[4] == "| pd_current | uA |  |  |  | 0.29 |"
+
+
+def test_spread_orders():
+    assert datasheet_table.spread([2.0, -3.0]) == "-3 to 2"
+    assert datasheet_table.spread([-3.0, 2.0]) == "-3 to 2"
+    assert datasheet_table.spread([1.5]) == "1.5"
+
+
+def test_corner_names():
+    assert datasheet_table.corner_of("ss_cold sample 3") == "ss_cold"
+    assert datasheet_table.corner_of("tt") == "tt"
+    assert datasheet_table.corner_of("ff_cold temp=85") == "ff_cold"
+    assert datasheet_table.corner_of("nokit") is None
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(datasheet_table.TableError, match="no such file"):
+        datasheet_table.read_values(str(tmp_path / "absent.csv"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value,unit\ns21,tt,abc,dB\n", "not a number"),
+    ("row,where,value,unit\ns21,tt,nan,dB\n", "not finite"),
+    ("row,where,value,unit\ns21,nowhere,1.0,dB\n", "no corner"),
+    ("name,value\ns21,1.0\n", "not a values table"),
+    ("row,where,value,unit\n", "no rows"),
+])
+def test_garbled_file_fails(tmp_path, text, message):
+    with pytest.raises(datasheet_table.TableError, match=message):
+        datasheet_table.read_values(write(tmp_path, text))
+
+
+def test_absent_row_fails(tmp_path):
+    status = datasheet_table.main([write(tmp_path, KNOWN), "s21", "nf"])
+    assert status == 1
