@@ -8,7 +8,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := rf system powerdown
 
-.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop curves schematic clean
+.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop curves schematic flow clean
 
 all: rtl sim
 
@@ -108,6 +108,10 @@ vcc-good-mismatch: rtl extract
 	    --out build/vcc_good_mismatch/$$corner > build/vcc_good_mismatch/$$corner.log 2>&1 || { tail -n 12 build/vcc_good_mismatch/$$corner.log; exit 1; }; \
 	  head -n 2 build/vcc_good_mismatch/$$corner.log; \
 	done
+
+# Stock OpenROAD flow of the calibration logic, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # Datasheet curves: rf with its noise run widened to 10 to 16 GHz at the four corners, and the
 # system run at tt, plotted into doc/
