@@ -117,9 +117,9 @@ flow:
 # system run at tt, plotted into doc/
 curves: rtl extract
 	$(SIGNOFF) sim signoff/dewbeam.toml rf --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) \
-	  --at noise_from=10G --at noise_to=16G --at noise_points=61 --out build/curves
-	$(SIGNOFF) sim signoff/dewbeam.toml system --corner tt --samples 0 --out build/curves
-	$(PYTHON) scripts/plot_curves.py --rf build/curves/spec/rf --system build/curves/spec/system --out doc
+	  --at noise_from=10G --at noise_to=16G --at noise_points=61 --out build/curves/rf
+	$(SIGNOFF) sim signoff/dewbeam.toml system --corner tt --samples 0 --out build/curves/system
+	$(PYTHON) scripts/plot_curves.py --rf build/curves/rf/spec/rf --system build/curves/system/spec/system --out doc
 
 # The main benches with every block as its schematic, the drawn core and DAC too
 schematic: rtl

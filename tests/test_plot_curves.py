@@ -71,7 +71,7 @@ def make_runs(root):
         write_wrdata(folder / "rf_noise.dat", noise_frequency, [2.0] * 61)
     time = [1e-9 * step for step in range(3000)]
     done = [1.0 if t > 1.6e-6 else 0.0 for t in time]
-    enable = [0.0 if 2.0e-6 < t < 2.3e-6 else 1.0 for t in time]
+    enable = [0.0 if t < 0.5e-6 or 2.0e-6 < t < 2.3e-6 else 1.0 for t in time]
     code = [256.0 if t < 1.6e-6 else 254.0 for t in time]
     current = [5e-3] * 3000
     folder = root / "system" / "tt"
