@@ -5,6 +5,7 @@ import csv
 import math
 import os
 import sys
+import tomllib
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
@@ -40,6 +41,30 @@ def read_values(path):
     return values, units
 
 
+def read_limits(paths):
+    """Limit text of every [[spec]] row in the configuration files, by row name."""
+    limits = {}
+    for path in paths:
+        if not os.path.isfile(path):
+            raise TableError(f"no such file: {path}")
+        with open(path, "rb") as handle:
+            try:
+                config = tomllib.load(handle)
+            except tomllib.TOMLDecodeError as error:
+                raise TableError(f"{path}: {error}")
+        for spec in config.get("spec", []):
+            parts = []
+            if "min" in spec:
+                parts.append(f"at least {spec['min']:g}")
+            if "max" in spec:
+                parts.append(f"at most {spec['max']:g}")
+            text = ", ".join(parts)
+            if spec.get("stretch"):
+                text += " (stretch)"
+            limits[spec["name"]] = text
+    return limits
+
+
 def corner_of(where):
     """The corner that a 'where' field names, alone or ahead of a sample or condition."""
     for corner in CORNERS:
@@ -57,24 +82,41 @@ def spread(samples):
     return f"{low:.4g} to {high:.4g}"
 
 
-def table(values, units, rows):
-    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+def table(views, limits, rows):
+    """One line a row and view, in the order given, skipping views that lack the row."""
+    lines = ["| Row | Limit | Unit | View | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
-        if row not in values:
-            raise TableError(f"row {row} is not in the run")
-        cells = [spread(values[row][corner]) if corner in values[row] else "" for corner in CORNERS]
-        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
+        if row not in limits:
+            raise TableError(f"row {row} has no limit in the configuration")
+        found = False
+        for label, (values, units) in views:
+            if row not in values:
+                continue
+            found = True
+            cells = [spread(values[row][corner]) if corner in values[row] else "" for corner in CORNERS]
+            lines.append(f"| {row} | {limits[row]} | {units[row]} | {label} | " + " | ".join(cells) + " |")
+        if not found:
+            raise TableError(f"row {row} is in none of the runs")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print a datasheet table from a signoff values.csv")
-    parser.add_argument("values", help="values.csv of a signoff run or sim")
+    parser = argparse.ArgumentParser(description="Print a datasheet table from signoff values.csv files")
+    parser.add_argument("--view", action="append", required=True, metavar="LABEL=VALUES_CSV",
+                        help="a run's values.csv under the label of its view, in column order")
+    parser.add_argument("--limits", action="append", required=True, metavar="TOML",
+                        help="configuration or limits file holding the rows")
     parser.add_argument("rows", nargs="+", help="rows to print, in order")
     args = parser.parse_args(argv)
     try:
-        values, units = read_values(args.values)
-        print(table(values, units, args.rows))
+        views = []
+        for view in args.view:
+            label, separator, path = view.partition("=")
+            if not separator or not label or not path:
+                raise TableError(f"view {view!r} is not LABEL=PATH")
+            views.append((label, read_values(path)))
+        print(table(views, read_limits(args.limits), args.rows))
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -25,15 +25,56 @@ def write(tmp_path, text):
     return str(path)
 
 
+LIMITS = """
+[[spec]]
+name = "s21"
+min = 12
+
+[[spec]]
+name = "ic_accuracy"
+min = -5
+max = 5
+
+[[spec]]
+name = "pd_current"
+max = 1
+stretch = true
+
+[[spec]]
+name = "nf"
+max = 4.0
+"""
+
+
+def write_limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    return str(path)
+
+
 def test_known_table(tmp_path):
     print("printing a known table")
-    values, units = datasheet_table.read_values(write(tmp_path, KNOWN))
-    text = datasheet_table.table(values, units, ["s21", "ic_accuracy", "pd_current"])
+    views = [("extracted", datasheet_table.read_values(write(tmp_path, KNOWN)))]
+    limits = datasheet_table.read_limits([write_limits(tmp_path)])
+    text = datasheet_table.table(views, limits, ["s21", "ic_accuracy", "pd_current"])
     lines = text.splitlines()
-    assert lines[0] == "| Row | Unit | tt | ss_cold | ss_hot | ff_cold |"
-    assert lines[2] == "| s21 | dB | 15.63 |  | 13.6 |  |"
-    assert lines[3] == "| ic_accuracy | % | -1.25 to 0.5 | 0.25 |  |  |"
-    assert lines[4] == "| pd_current | uA |  |  |  | 0.29 |"
+    assert lines[0] == "| Row | Limit | Unit | View | tt | ss_cold | ss_hot | ff_cold |"
+    assert lines[2] == "| s21 | at least 12 | dB | extracted | 15.63 |  | 13.6 |  |"
+    assert lines[3] == "| ic_accuracy | at least -5, at most 5 | % | extracted | -1.25 to 0.5 | 0.25 |  |  |"
+    assert lines[4] == "| pd_current | at most 1 (stretch) | uA | extracted |  |  |  | 0.29 |"
+
+
+def test_views_in_given_order(tmp_path):
+    other = tmp_path / "other"
+    other.mkdir()
+    first = datasheet_table.read_values(write(tmp_path, KNOWN))
+    second = datasheet_table.read_values(write(other, "row,where,value,unit\ns21,tt,17.66,dB\n"))
+    limits = datasheet_table.read_limits([write_limits(tmp_path)])
+    lines = datasheet_table.table([("schematic", second), ("extracted", first)], limits, ["s21"]).splitlines()
+    assert lines[2].startswith("| s21 | at least 12 | dB | schematic | 17.66 |")
+    assert lines[3].startswith("| s21 | at least 12 | dB | extracted | 15.63 |")
+    lines = datasheet_table.table([("extracted", first), ("schematic", second)], limits, ["s21"]).splitlines()
+    assert lines[2].startswith("| s21 | at least 12 | dB | extracted | 15.63 |")
 
 
 def test_spread_orders():
@@ -67,5 +108,24 @@ def test_garbled_file_fails(tmp_path, text, message):
 
 
 def test_absent_row_fails(tmp_path):
-    status = datasheet_table.main([write(tmp_path, KNOWN), "s21", "nf"])
+    status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}",
+                                   "--limits", write_limits(tmp_path), "s21", "nf"])
     assert status == 1
+
+
+def test_row_without_limit_fails(tmp_path):
+    status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}",
+                                   "--limits", write_limits(tmp_path), "s21", "nokit_row"])
+    assert status == 1
+
+
+def test_bad_view_fails(tmp_path):
+    status = datasheet_table.main(["--view", write(tmp_path, KNOWN), "--limits", write_limits(tmp_path), "s21"])
+    assert status == 1
+
+
+def test_main_prints(tmp_path, capsys):
+    status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}",
+                                   "--limits", write_limits(tmp_path), "s21"])
+    assert status == 0
+    assert "| s21 | at least 12 | dB | extracted | 15.63 |" in capsys.readouterr().out
