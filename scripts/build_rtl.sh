@@ -24,3 +24,19 @@ iverilog -g2012 -s cal_logic_cosim -o "$build/cal_logic_cosim.vvp" \
   "$root/rtl/cal_logic_cosim.sv" "${sources[@]}"
 
 echo "built $build/cal_logic_cosim.vvp"
+
+# Synthesise to the kit's cells at the typical corner
+cells="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell"
+echo "synthesising cal_logic with yosys"
+yosys -q -l "$build/cal_logic_synth.log" -c "$root/scripts/synth_logic.tcl" || {
+  tail -n 20 "$build/cal_logic_synth.log"
+  echo "synthesis failed"
+  exit 1
+}
+grep -E "cells$|Chip area" "$build/cal_logic_synth.stat"
+
+# Write the SPICE subcircuit in the kit's port order
+python3 "$root/scripts/verilog_to_spice.py" "$build/cal_logic_synth.v" \
+  --cells "$cells/spice/sg13g2_stdcell.spice" \
+  --liberty "$cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib" \
+  --out "$build/cal_logic.sp" --nets "$build/cal_logic_nets.inc"

@@ -13,7 +13,7 @@ module cal_logic_tb;
 
   localparam real CMP_DELAY = 4.0;
 
-  typedef enum int {NORMAL, STUCK_LOW, STUCK_HIGH} mode_t;
+  typedef enum int {NORMAL, STUCK_LOW, STUCK_HIGH, IREF_ABSENT} mode_t;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -91,11 +91,13 @@ module cal_logic_tb;
   always @(code) code_changed_at = $realtime;
 
   // Answer one up to and including the target, so a search ends exactly on it
+  // With iref open, vref sits at vcc, above vsense at any current, so every trial is rejected.
   function automatic logic answer(input logic [8:0] trial);
     case (mode)
-      STUCK_LOW:  return 1'b0;
-      STUCK_HIGH: return 1'b1;
-      default:    return (trial <= 9'(target)) ? 1'b1 : 1'b0;
+      STUCK_LOW:   return 1'b0;
+      IREF_ABSENT: return 1'b0;
+      STUCK_HIGH:  return 1'b1;
+      default:     return (trial <= 9'(target)) ? 1'b1 : 1'b0;
     endcase
   endfunction
 
@@ -154,6 +156,10 @@ module cal_logic_tb;
   bit open_search = 1'b0;
   int open_clocks = 0;
   int last_read_clock = 0;
+  realtime last_read_at = 0.0;
+  realtime en_a_fell_at = 0.0;
+  int done_rises = 0;
+  int zero_code_enables = 0;
 
   always @(posedge dut.gated_clk) begin
     if (dut.start === 1'b1) begin
@@ -166,6 +172,7 @@ module cal_logic_tb;
       if (dut.state === 3'd5 && dut.bit_index === 4'd0) begin
         open_search = 1'b0;
         last_read_clock = open_clocks;
+        last_read_at = $realtime;
       end
       if (dut.idle === 1'b1) open_search = 1'b0;
     end
@@ -183,6 +190,14 @@ module cal_logic_tb;
   end
 
   always @(posedge err) err_at = $realtime;
+  always @(posedge done) done_rises++;
+  always @(negedge en_a) en_a_fell_at = $realtime;
+
+  // Catch en_a on code 0 between the clock samples too
+  always @(en_a or code) begin
+    #0.01;
+    if (en_a === 1'b1 && code === 9'd0) zero_code_enables++;
+  end
 
   // Watch the invariants on both clock edges
   always @(clk) begin
@@ -280,9 +295,10 @@ module cal_logic_tb;
 
   function automatic int expected_code();
     case (mode)
-      STUCK_LOW:  return 0;
-      STUCK_HIGH: return 511;
-      default:    return target;
+      STUCK_LOW:   return 0;
+      IREF_ABSENT: return 0;
+      STUCK_HIGH:  return 511;
+      default:     return target;
     endcase
   endfunction
 
@@ -347,6 +363,75 @@ module cal_logic_tb;
     clocks(8);
   endtask
 
+  // Drop en at the nth clock that a search spends in one state, and follow the next enable
+  // IDLE counts only the clocks between the enable and the start of the search.
+  localparam int CONFIRM_STATE = 6;
+  string state_names[7] = '{"IDLE", "ACK", "HOLD", "SETTLE", "STROBE", "READ", "CONFIRM"};
+  int state_drops[7] = '{0, 0, 0, 0, 0, 0, 0};
+
+  task automatic drop_in_state(input int state_index, input int nth, input real phase, output bit found);
+    int seen = 0;
+    int walked = 0;
+    int enable_starts;
+    int rises_before;
+    int starts_before;
+    int strobes_before;
+    bit ended;
+    string what;
+
+    found = 1'b0;
+    what = $sformatf("en dropped in %s, clock %0d, %0.0f ns after the edge", state_names[state_index], nth, phase);
+    target = 1 + (state_index * 61 + nth * 13 + int'(phase)) % 509;
+    reset_with(1'b0, 5.0);
+    clocks(3);
+    enable_starts = starts;
+    after_edge(3.0);
+    en = 1'b1;
+
+    // Walk the search clock by clock
+    while (!found && walked < SEARCH_LIMIT) begin
+      after_edge(phase);
+      walked++;
+      if (int'(dut.state) == state_index && !(state_index == 0 && starts != enable_starts)) begin
+        if (seen == nth) found = 1'b1;
+        else seen++;
+      end
+      if (!found && done === 1'b1 && dut.idle === 1'b1) break;
+    end
+    if (!found) return;
+    state_drops[state_index]++;
+
+    // Drop en for ten clocks
+    rises_before = done_rises;
+    en = 1'b0;
+    #0.01 check(en_a === 1'b0, {what, ": en_a falls with en"});
+    clocks(10);
+    check(dut.idle === 1'b1 && strobe === 1'b0, {what, ": logic idle"});
+
+    if (state_index == CONFIRM_STATE) begin
+      // Past the last read: the search ends with done and the wake-up keeps its code
+      check(done === 1'b1 && err === 1'b0 && code === 9'(target),
+            $sformatf("%s: done on code %0d after the last read, expected %0d", what, code, target));
+      starts_before = starts;
+      after_edge(5.0);
+      en = 1'b1;
+      #0.01 check(en_a === 1'b1, {what, ": en_a follows en on the kept code"});
+      clocks(20);
+      check(starts == starts_before && done === 1'b1 && code === 9'(target), {what, ": no search after the wake-up"});
+    end else begin
+      // Before the last read: aborted, and the next enable runs one whole search
+      check(done === 1'b0 && err === 1'b0 && done_rises == rises_before, {what, ": aborted without done or err"});
+      starts_before = starts;
+      strobes_before = strobes;
+      after_edge(5.0);
+      en = 1'b1;
+      wait_done(4 * SEARCH_LIMIT, ended);
+      check(ended && code === 9'(target) && err === 1'b0 && en_a === 1'b1,
+            $sformatf("%s: next enable ends on code %0d, expected %0d", what, code, target));
+      check(starts == starts_before + 1 && strobes == strobes_before + 9, {what, ": next enable runs one whole search"});
+    end
+  endtask
+
   int aborted = 0;
   int completed = 0;
   int named[6] = '{1, 255, 256, 510, 0, 511};
@@ -363,6 +448,10 @@ module cal_logic_tb;
   int first_starts;
   int first_strobes;
   bit ended;
+  bit found;
+  int held_ends;
+  int first_rises;
+  int first_zero_enables;
 
   always @(posedge dut.gated_clk) gated_edges++;
 
@@ -732,6 +821,135 @@ module cal_logic_tb;
     end
     $display("  %0d dips restarted the search, %0d came after done", restarted, kept_searches);
     strict = 1'b1;
+
+    // Open iref: every trial is rejected, so the search must end on code 0 with err
+    $display("iref absent, then restored");
+    mode = IREF_ABSENT;
+    reset_with(1'b0, 5.0);
+    clocks(3);
+    first_rises = done_rises;
+    first_zero_enables = zero_code_enables;
+    search_by_en("iref absent, first enable", 5.0, took);
+    check(err_at > last_read_at && err_at - last_read_at <= 3 * PERIOD + 0.5, "iref absent: err rises after the last read");
+    check(en_a_fell_at > last_read_at - 0.5 && en_a_fell_at < last_read_at + 0.5, "iref absent: en_a falls at the last read");
+    expect_quiet("iref absent, en held high after err", 100);
+    check(en_a === 1'b0 && err === 1'b1 && done === 1'b0 && code === 9'd0, "iref absent: en_a stays low on code 0 with en high");
+    disable_logic();
+    search_by_en("iref absent, next enable", 5.0, took);
+    check(en_a_fell_at > last_read_at - 0.5 && en_a_fell_at < last_read_at + 0.5, "iref absent, next enable: en_a falls at the last read");
+    check(done_rises == first_rises, "iref absent: done never rose");
+    check(zero_code_enables == first_zero_enables, "iref absent: en_a never high on code 0");
+
+    // Restore iref, first by a cal edge, then across a power-down after a failed recalibration
+    mode = NORMAL;
+    target = 345;
+    search_by_cal("iref restored, cal edge", took);
+    mode = IREF_ABSENT;
+    search_by_cal("iref opened before a recalibration", took);
+    mode = NORMAL;
+    target = 346;
+    disable_logic();
+    search_by_en("iref restored, next enable", 5.0, took);
+    check(zero_code_enables == first_zero_enables, "iref absent and restored: en_a never high on code 0");
+
+    // Hold cal high from its edge through a search, power-downs, a reset and an abort
+    $display("cal held high through a search, power-downs, a reset and an abort");
+    target = 260;
+    reset_with(1'b0, 5.0);
+    clocks(3);
+    search_by_en("calibration before cal is raised", 5.0, took);
+    target = 261;
+    first_starts = starts;
+    first_strobes = strobes;
+    held_ends = ends;
+    after_edge(3.0);
+    cal = 1'b1;
+    wait_end(held_ends, ended);
+    check(ended && starts == first_starts + 1 && strobes == first_strobes + 9, "cal held high: its edge starts one search");
+    check_result("cal held high through its search");
+    expect_quiet("cal held high after its search", 100);
+    for (int round = 0; round < 3; round++) begin
+      target = 262 + round;
+      disable_logic();
+      clocks(10);
+      after_edge(5.0 + 4.0 * round);
+      en = 1'b1;
+      #0.01 check(en_a === 1'b1, $sformatf("cal held high, wake-up %0d: en_a follows en", round));
+      expect_quiet($sformatf("cal held high, wake-up %0d", round), 100);
+      check(done === 1'b1 && code === 9'd261, $sformatf("cal held high, wake-up %0d: code kept", round));
+    end
+
+    // Reset with cal still high arms one search, and an abort of it restarts once
+    target = 270;
+    en = 1'b0;
+    #3 rst_n = 1'b0;
+    clocks(3);
+    after_edge(5.0);
+    rst_n = 1'b1;
+    clocks(3);
+    search_by_en("cal held high, enable after reset", 5.0, took);
+    expect_quiet("cal held high after the search that reset armed", 100);
+    target = 271;
+    reset_with(1'b0, 5.0);
+    cal = 1'b1;
+    clocks(3);
+    first_starts = starts;
+    after_edge(5.0);
+    en = 1'b1;
+    clocks(30);
+    strict = 1'b0;
+    en = 1'b0;
+    clocks(6);
+    strict = 1'b1;
+    check(starts == first_starts + 1 && done === 1'b0 && err === 1'b0, "cal held high: search aborted by en");
+    search_by_en("cal held high, enable after the abort", 5.0, took);
+    for (int round = 0; round < 2; round++) begin
+      disable_logic();
+      after_edge(7.0);
+      en = 1'b1;
+      expect_quiet($sformatf("cal held high after the restart, wake-up %0d", round), 100);
+    end
+    check(starts == first_starts + 2 && code === 9'd271 && done === 1'b1, "cal held high: one start and one restart in all");
+    cal = 1'b0;
+    clocks(5);
+
+    // Drop en in every clock of each state of a search, at two phases
+    $display("en dropped in each state and once done");
+    strict = 1'b0;
+    for (int state_index = 0; state_index < 7; state_index++) begin
+      for (int half = 0; half < 2; half++) begin
+        for (int nth = 0; nth < SEARCH_LIMIT; nth++) begin
+          drop_in_state(state_index, nth, half ? 13.0 : 3.0, found);
+          if (!found) break;
+        end
+      end
+    end
+    strict = 1'b1;
+    for (int state_index = 0; state_index < 7; state_index++) begin
+      check(state_drops[state_index] > 0, $sformatf("en dropped in %s at least once", state_names[state_index]));
+      $display("  %-8s %0d drops", state_names[state_index], state_drops[state_index]);
+    end
+
+    // Drop en once done: the code is kept and the wake-up needs no search
+    for (int phase = 0; phase < 20; phase += 3) begin
+      string what;
+      what = $sformatf("en dropped %0d ns after an edge once done", phase);
+      target = 100 + phase;
+      reset_with(1'b0, 5.0);
+      clocks(3);
+      search_by_en({what, ", search"}, 5.0, took);
+      first_starts = starts;
+      after_edge(real'(phase) + 0.5);
+      en = 1'b0;
+      #0.01 check(en_a === 1'b0, {what, ": en_a falls with en"});
+      clocks(10);
+      check(done === 1'b1 && code === 9'(target), {what, ": code kept in power-down"});
+      after_edge(5.0);
+      en = 1'b1;
+      #0.01 check(en_a === 1'b1, {what, ": en_a follows en at once"});
+      expect_quiet({what, ", wake-up"}, 20);
+      check(done === 1'b1 && code === 9'(target) && starts == first_starts, {what, ": wakes on the kept code"});
+    end
 
     check(gate_compares > 1000 && gate_mismatches == 0,
           $sformatf("behavioural gate matches sg13g2_lgcp_1 (%0d of %0d edges differ)", gate_mismatches, gate_compares));
