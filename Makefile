@@ -8,7 +8,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := rf system powerdown
 
-.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop curves schematic flow clean
+.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop curves schematic flow model-sweep clean
 
 all: rtl sim
 
@@ -120,6 +120,13 @@ curves: rtl extract
 	  --at noise_from=10G --at noise_to=16G --at noise_points=61 --out build/curves/rf
 	$(SIGNOFF) sim signoff/dewbeam.toml system --corner tt --samples 0 --out build/curves/system
 	$(PYTHON) scripts/plot_curves.py --rf build/curves/rf/spec/rf --system build/curves/system/spec/system --out doc
+
+# The model bench at the four corners, then the model's gain over 0.1 to 40 GHz against the
+# transistors, its compression and its IIP3 against tone power at each; the table goes to doc/
+model-sweep: rtl extract
+	$(SIGNOFF) sim signoff/dewbeam.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/model_sweep
+	$(PYTHON) model/model_sweep.py build/model_sweep
+	cp build/model_sweep/model_sweep.md doc/model_sweep.md
 
 # The main benches with every block as its schematic, the drawn core and DAC too
 schematic: rtl

@@ -3,8 +3,11 @@ Dewbeam powerdown bench
 .include sg13g2_stdcell.spice
 
 * supplies, ramped from zero
+* The bench's logic drivers stand in for the logic's own output cells, whose current the logic deck
+* counts, so they draw from a supply of their own.
 vcc vcc 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u {vddl})
+vdrv vdrv 0 pwl(0 0 1u {vddl})
 
 * bench reference, drawn only while enabled
 bref iref 0 i = 50u*tanh(v(iref)/0.05)*(v(ena_s) > 0.5*{vddl} ? 1 : 0)
@@ -13,19 +16,19 @@ bref iref 0 i = 50u*tanh(v(iref)/0.05)*(v(ena_s) > 0.5*{vddl} ? 1 : 0)
 vena ena_s 0 pwl(0 0 1.2u 0 1.2002u {vddl} 1.5u {vddl} 1.5002u 0)
 vstr str_s 0 dc 0
 vcode code_s 0 pwl(0 0 1u {vddl})
-xben en_a ena_s vddl 0 sg13g2_buf_1
-xbst strobe str_s vddl 0 sg13g2_buf_1
-xb0 code0 0 vddl 0 sg13g2_buf_1
-xb1 code1 0 vddl 0 sg13g2_buf_1
-xb2 code2 0 vddl 0 sg13g2_buf_1
-xb3 code3 0 vddl 0 sg13g2_buf_1
-xb4 code4 0 vddl 0 sg13g2_buf_1
-xb5 code5 0 vddl 0 sg13g2_buf_1
-xb6 code6 0 vddl 0 sg13g2_buf_1
-xb7 code7 0 vddl 0 sg13g2_buf_1
-xb8 code8 code_s vddl 0 sg13g2_buf_1
-xlcmp cmp_l cmp vddl 0 sg13g2_buf_1
-xlack ack_l en_ack vddl 0 sg13g2_buf_1
+xben en_a ena_s vdrv 0 sg13g2_buf_1
+xbst strobe str_s vdrv 0 sg13g2_buf_1
+xb0 code0 0 vdrv 0 sg13g2_buf_1
+xb1 code1 0 vdrv 0 sg13g2_buf_1
+xb2 code2 0 vdrv 0 sg13g2_buf_1
+xb3 code3 0 vdrv 0 sg13g2_buf_1
+xb4 code4 0 vdrv 0 sg13g2_buf_1
+xb5 code5 0 vdrv 0 sg13g2_buf_1
+xb6 code6 0 vdrv 0 sg13g2_buf_1
+xb7 code7 0 vdrv 0 sg13g2_buf_1
+xb8 code8 code_s vdrv 0 sg13g2_buf_1
+xlcmp cmp_l cmp vdrv 0 sg13g2_buf_1
+xlack ack_l en_ack vdrv 0 sg13g2_buf_1
 
 * ports, terminated
 rin rfin 0 50
@@ -37,7 +40,7 @@ x1 rfin rfout iref en_a strobe code0 code1 code2 code3 code4 code5 code6 code7 c
 set num_threads=1
 save vcc#branch vddl#branch x1.b1 x1.xcore.b2 x1.xcore.mid x1.e1 x1.c2 x1.vbm x1.xcore.ema x1.vcc_core
 + vcc x1.ena x1.enb x1.strobe_h x1.strobe_hb x1.bit0 x1.bit1 x1.bit2 x1.bit3 x1.bit4 x1.bit5 x1.bit6
-+ x1.bit7 x1.nb0 x1.nb1 x1.nb2 x1.nb3 x1.nb4 x1.nb5 x1.nb6 x1.nb7
++ x1.bit7 x1.nb0 x1.nb1 x1.nb2 x1.nb3 x1.nb4 x1.nb5 x1.nb6 x1.nb7 cmp en_ack
 tran 100p 1.8u 0 2n
 
 * level_up outputs while the supplies ramp with en, strobe and code0 to code7 low
@@ -87,7 +90,13 @@ end
 let idd = -1e6*(ivcc_pd + ivddl_pd)
 echo "base_max_v = $&base_max"
 echo "vce_max_v = $&vce_max"
-echo "idd_ua = $&idd"
+echo "analog_idd_ua = $&idd"
+
+* analog outputs that the logic deck holds low
+meas tran cmp_pd max v(cmp) from=1.6u to=1.8u
+meas tran ack_pd max v(en_ack) from=1.6u to=1.8u
+let outputs_pd = max(cmp_pd, ack_pd)
+echo "analog_output_max_v = $&outputs_pd"
 echo "ramp_excursion_max_v = $&ramp_excursion"
 .endc
 .end
