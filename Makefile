@@ -8,7 +8,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := rf system powerdown
 
-.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop curves schematic flow model-sweep clean
+.PHONY: all rtl layout extract sim test pytest logic signoff blocks crossings mismatch vcc-good-mismatch supply-order system-slow-cold slow-ramp en-drop curves schematic flow model-sweep datasheet clean
 
 all: rtl sim
 
@@ -121,12 +121,32 @@ curves: rtl extract
 	$(SIGNOFF) sim signoff/dewbeam.toml system --corner tt --samples 0 --out build/curves/system
 	$(PYTHON) scripts/plot_curves.py --rf build/curves/rf/spec/rf --system build/curves/system/spec/system --out doc
 
-# The model bench at the four corners, then the model's gain over 0.1 to 40 GHz against the
-# transistors, its compression and its IIP3 against tone power at each; the table goes to doc/
+# The model bench and the transistors' compression at the four corners, then the model's gain
+# over 0.1 to 40 GHz against the transistors, its compression against theirs and its IIP3 against
+# tone power at each; the tables go to doc/
 model-sweep: rtl extract
 	$(SIGNOFF) sim signoff/dewbeam.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/model_sweep
-	$(PYTHON) model/model_sweep.py build/model_sweep
+	$(SIGNOFF) sim benches/compression.toml compression --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/compression
+	$(PYTHON) model/model_sweep.py build/model_sweep --transistors build/compression
 	cp build/model_sweep/model_sweep.md doc/model_sweep.md
+	@for corner in $(CORNERS); do \
+	  cp build/model_sweep/spec/model/$$corner/dewbeam_lna_params.sp model/params/dewbeam_lna_$$corner.sp; \
+	done
+
+# Results tables of the datasheet and the README, from the values of a signoff run of the main
+# configuration (a CI run) and of make schematic
+CI_VALUES ?= build/signoff/dewbeam/spec/values.csv
+SCHEMATIC_VALUES ?= build/schematic/spec/values.csv
+SPEC_ROWS := s21 nf s11 stability vce ic_accuracy cal_time wake power vce_pd pd_bases bias_startup \
+  bias_stability function_tt function model_agreement model_gain logic_bench logic_checks logic_reset \
+  flow_setup flow_hold flow_violations iip3 pd_current
+PROJECT_ROWS := ic_realtime wake_supply wake_settle vce_run tone_agreement small_signal_op
+
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py --view extracted=$(CI_VALUES) --view schematic=$(SCHEMATIC_VALUES) \
+	  --limits signoff/dewbeam.limits.toml --limits signoff/dewbeam.toml --into doc/datasheet.md $(SPEC_ROWS)
+	$(PYTHON) scripts/datasheet_table.py --view extracted=$(CI_VALUES) \
+	  --limits signoff/dewbeam.limits.toml --limits signoff/dewbeam.toml --into README.md $(SPEC_ROWS) $(PROJECT_ROWS)
 
 # The main benches with every block as its schematic, the drawn core and DAC too
 schematic: rtl

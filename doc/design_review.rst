@@ -42,7 +42,11 @@ exactly that.
      - Search only while enabled, abort on en low, act on a synchronised cal edge only
        when enabled and idle, raise err instead of done at either end of the code range,
        release reset on a clock edge.
-     - Logic bench (``failures = 0`` of 25,287 checks). iref_absent bench at the four
+     - Logic bench in Icarus (``failures = 0`` of 35,040 checks), with the mode-change
+       cases iref absent (err on code 0, en_a never high on code 0, then a search to
+       target), cal held high through searches, wake-ups, a reset and an abort, and en
+       dropped at every clock of each state. The planted fault done_on_end_code (done
+       raised on an end code) gave 3,626 failures on a copy. iref_absent bench at the four
        corners (rows ``iref_absent_err``, ``iref_absent_done``, ``iref_absent_vce``): err
        rises and done stays low at every corner (clean-clone CI run).
    * - 4
@@ -73,8 +77,13 @@ exactly that.
      - The running bench clock costs about 30 uA in power-down.
      - moderate
      - The logic clock is gated with the kit's clock-gating cell while disabled and idle.
-     - ``pd_current`` stretch row (85 C): 0.16 uA at tt (clean-clone CI run). The powerdown bench does not yet
-       contain the synthesised logic.
+     - ``pd_current`` stretch row (85 C). The powerdown bench holds the logic as Yosys
+       synthesised it on the kit's standard cells, in a deck of its own at the same
+       corner, with its clock held low after reset. At tt and 85 C the analog part draws
+       0.166 uA and the logic 0.220 uA, 0.387 uA in all (``signoff sim`` of powerdown at
+       5dcebd9, extracted core and DAC). With the bench clock running into the shut gate
+       the logic draws 0.836 uA, so the whole circuit reaches 1.00 uA. That case is listed
+       in signoff/pending.
    * - 8
      - With 8 bits the LSB reaches 1.2 % and a high draw at ss_hot saturates the DAC.
      - moderate

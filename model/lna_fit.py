@@ -302,8 +302,19 @@ def resample(time, signal, grid):
     grid = np.asarray(grid, float)
     if len(time) < 4 or len(time) != len(signal):
         raise FitError("resampling needs at least four samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
-        raise FitError("resampling needs finite values at rising times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise FitError("resampling needs finite values")
+
+    # drop a point that ngspice wrote twice at a breakpoint
+    repeated = np.diff(time) == 0
+    if np.any(repeated):
+        scale = max(float(np.max(np.abs(signal))), 1e-30)
+        if np.any(np.abs(np.diff(signal)[repeated]) > 1e-9 * scale):
+            raise FitError("two different values at one time")
+        keep = np.concatenate(([True], ~repeated))
+        time, signal = time[keep], signal[keep]
+    if len(time) < 4 or np.any(np.diff(time) < 0):
+        raise FitError("resampling needs at least four samples at rising times")
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise FitError("the grid reaches outside the simulated time")
     first = np.clip(np.searchsorted(time, grid) - 2, 0, len(time) - 4)

@@ -143,7 +143,12 @@ echo "search_drift_pct = $&drift"
     return values, used
 
 
-def rf_path_deck(header, netlist, path, control, dac_current="0.5m"):
+# S-parameter ports of the RF path
+PORTS = """vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
+
+
+def rf_path_deck(header, netlist, path, control, dac_current="0.5m", ports=PORTS):
     return f"""Dewbeam model bench, RF path
 .include {header}
 .include {netlist}
@@ -153,8 +158,7 @@ bref iref 0 i = 50u*tanh(v(iref)/0.05)
 vena ena 0 dc {{vdd}}
 venb enb 0 dc 0
 idac vcc vbm dc {dac_current}
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+{ports}
 x1 rfin rfout vbm ena enb iref vcc 0 rf_path
 .control
 set num_threads=1
@@ -351,7 +355,9 @@ def model_parameters(passives, pair, core, op, vdd):
 
 
 def model_card(values, corner):
-    lines = [f"* dewbeam_lna parameters at {corner}", ".model dewbeam_lna_model dewbeam_lna"]
+    lines = [f"* dewbeam_lna parameters at {corner}",
+             "* Written by model/model_bench.py from transistor runs of the RF path with the drawn core",
+             ".model dewbeam_lna_model dewbeam_lna"]
     lines += [f"+ {name}={value:.6e}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 

@@ -2,6 +2,7 @@
 """Dewbeam model sweeps"""
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -31,6 +32,20 @@ def corner_folders(out, wanted):
     if not found:
         raise BenchError(f"no parameter file under {out / 'spec' / 'model'}; run the model bench first")
     return found
+
+
+def transistor_compression(out, corner):
+    """Input powers and output powers of the compression bench's run at one corner."""
+    path = out / "spec" / "compression" / corner / "compression.json"
+    try:
+        record = json.loads(path.read_text())
+        levels, outputs = np.array(record["input_dbm"], float), np.array(record["output_dbm"], float)
+        point = float(record["p1db_in_dbm"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no compression record of {corner} in {path}: {error}") from None
+    if len(levels) < 2 or len(levels) != len(outputs) or not np.all(np.isfinite(outputs)):
+        raise BenchError(f"{path}: the powers do not pair up")
+    return levels, outputs, point
 
 
 def vdd_of(card):
@@ -82,7 +97,7 @@ def compression_sweep(work, osdi, card, vdd):
     return {"gain_low_db": float(gain[0]), "gain_max_db": float(gain.max()), "gain_least_db": float(gain.min()),
             "gain_least_dbm": float(COMPRESSION_DBM[np.argmin(gain)]),
             "gain_top_db": float(gain[-1]), "p1db_in_dbm": None if point is None else point[0],
-            "p1db_out_dbm": None if point is None else point[1]}
+            "p1db_out_dbm": None if point is None else point[1], "output_dbm": outputs}
 
 
 def iip3_sweep(work, osdi, card, vdd):
@@ -102,6 +117,7 @@ def main():
     parser = argparse.ArgumentParser(description="Model sweeps from the parameter files of a model bench run")
     parser.add_argument("out", type=Path, help="the --out folder of signoff sim ... model")
     parser.add_argument("--corner", action="append", default=[], help="only this corner (repeatable)")
+    parser.add_argument("--transistors", type=Path, help="the --out folder of the compression bench's run")
     args = parser.parse_args()
 
     started = time.process_time()
@@ -134,6 +150,14 @@ def main():
         iip3 = iip3_sweep(work, osdi, card, vdd)
         for power, lower, upper in iip3:
             print(f"   {power:6.1f} dBm tones: IIP3 {lower:7.2f} dBm lower, {upper:7.2f} dBm upper")
+        if args.transistors:
+            levels, outputs, point = transistor_compression(args.transistors.resolve(), corner)
+            model_gain = np.interp(levels, COMPRESSION_DBM, compression["output_dbm"]) - levels
+            compression["transistors"] = [(level, out - level, model) for level, out, model
+                                          in zip(levels, outputs, model_gain)]
+            compression["transistor_p1db_in_dbm"] = point
+            for level, transistor_gain, model in compression["transistors"]:
+                print(f"   {level:6.1f} dBm: gain {transistor_gain:.3f} dB on transistors, {model:.3f} dB on the model")
         summary[corner] = (gain, compression, iip3)
 
     lines = ["# Model sweeps", "",
@@ -148,6 +172,17 @@ def main():
         p1db = "not reached" if compression["p1db_in_dbm"] is None else f"{compression['p1db_in_dbm']:.2f}"
         lines.append(f"| {corner} | {gain['s21_13g_db']:.2f} | {gain['s21_band_min_db']:.2f} | "
                      f"{gain['s21_band_error_db']:.3f} | {p1db} | {compression['gain_least_db']:.2f} | {at_40[0]:.2f} |")
+    if args.transistors:
+        levels = [level for level, _, _ in next(iter(summary.values()))[1]["transistors"]]
+        lines += ["", "Gain at 13 GHz against the available input power, on transistors (the compression bench, "
+                  f"benches/compression.toml, run into {args.transistors}) and on the model, in dB.", "",
+                  "| Corner | Input P1dB, transistors (dBm) | Input P1dB, model (dBm) | "
+                  + " | ".join(f"{level:g} dBm" for level in levels) + " |",
+                  "|---|---|---|" + "---|" * len(levels)]
+        for corner, (_, compression, _) in summary.items():
+            p1db = "not reached" if compression["p1db_in_dbm"] is None else f"{compression['p1db_in_dbm']:.2f}"
+            cells = [f"{transistor:.2f} / {model:.2f}" for _, transistor, model in compression["transistors"]]
+            lines.append(f"| {corner} | {compression['transistor_p1db_in_dbm']:.2f} | {p1db} | " + " | ".join(cells) + " |")
     (args.out / "model_sweep.md").write_text("\n".join(lines) + "\n")
     print(f"table in {args.out / 'model_sweep.md'}, curves in {sweep}/CORNER/*.csv; "
           f"{model_bench.child_seconds():.1f} CPU seconds in simulations, {time.process_time():.1f} in Python")

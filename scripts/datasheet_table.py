@@ -9,6 +9,10 @@ import tomllib
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
+# Markers of a generated table in a document
+BEGIN = "<!-- table written by scripts/datasheet_table.py -->"
+END = "<!-- end of table -->"
+
 
 class TableError(Exception):
     pass
@@ -42,7 +46,7 @@ def read_values(path):
 
 
 def read_limits(paths):
-    """Limit text of every [[spec]] row in the configuration files, by row name."""
+    """Limit text and description of every [[spec]] row in the configuration files, by row name."""
     limits = {}
     for path in paths:
         if not os.path.isfile(path):
@@ -61,7 +65,7 @@ def read_limits(paths):
             text = ", ".join(parts)
             if spec.get("stretch"):
                 text += " (stretch)"
-            limits[spec["name"]] = text
+            limits[spec["name"]] = (text, spec.get("about", ""))
     return limits
 
 
@@ -84,8 +88,8 @@ def spread(samples):
 
 def table(views, limits, rows):
     """One line a row and view, in the order given, skipping views that lack the row."""
-    lines = ["| Row | Limit | Unit | View | " + " | ".join(CORNERS) + " |",
-             "|---|---|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Row | Figure | Limit | Unit | View | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
         if row not in limits:
             raise TableError(f"row {row} has no limit in the configuration")
@@ -95,10 +99,25 @@ def table(views, limits, rows):
                 continue
             found = True
             cells = [spread(values[row][corner]) if corner in values[row] else "" for corner in CORNERS]
-            lines.append(f"| {row} | {limits[row]} | {units[row]} | {label} | " + " | ".join(cells) + " |")
+            limit, about = limits[row]
+            lines.append(f"| {row} | {about} | {limit} | {units[row]} | {label} | " + " | ".join(cells) + " |")
         if not found:
             raise TableError(f"row {row} is in none of the runs")
     return "\n".join(lines)
+
+
+def fill(path, text):
+    """Put the table between the begin and end markers of a document, keeping the markers."""
+    if not os.path.isfile(path):
+        raise TableError(f"no such file: {path}")
+    with open(path) as handle:
+        document = handle.read()
+    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
+        raise TableError(f"{path}: needs one '{BEGIN}' line and one '{END}' line after it")
+    head, rest = document.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    with open(path, "w") as handle:
+        handle.write(f"{head}{BEGIN}\n{text}\n{END}{tail}")
 
 
 def main(argv=None):
@@ -107,6 +126,7 @@ def main(argv=None):
                         help="a run's values.csv under the label of its view, in column order")
     parser.add_argument("--limits", action="append", required=True, metavar="TOML",
                         help="configuration or limits file holding the rows")
+    parser.add_argument("--into", metavar="DOCUMENT", help="write the table between the markers of a document")
     parser.add_argument("rows", nargs="+", help="rows to print, in order")
     args = parser.parse_args(argv)
     try:
@@ -116,7 +136,12 @@ def main(argv=None):
             if not separator or not label or not path:
                 raise TableError(f"view {view!r} is not LABEL=PATH")
             views.append((label, read_values(path)))
-        print(table(views, read_limits(args.limits), args.rows))
+        text = table(views, read_limits(args.limits), args.rows)
+        if args.into:
+            fill(args.into, text)
+            print(f"table of {len(args.rows)} rows written into {args.into}")
+        else:
+            print(text)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -29,6 +29,7 @@ LIMITS = """
 [[spec]]
 name = "s21"
 min = 12
+about = "Least S21"
 
 [[spec]]
 name = "ic_accuracy"
@@ -58,10 +59,10 @@ def test_known_table(tmp_path):
     limits = datasheet_table.read_limits([write_limits(tmp_path)])
     text = datasheet_table.table(views, limits, ["s21", "ic_accuracy", "pd_current"])
     lines = text.splitlines()
-    assert lines[0] == "| Row | Limit | Unit | View | tt | ss_cold | ss_hot | ff_cold |"
-    assert lines[2] == "| s21 | at least 12 | dB | extracted | 15.63 |  | 13.6 |  |"
-    assert lines[3] == "| ic_accuracy | at least -5, at most 5 | % | extracted | -1.25 to 0.5 | 0.25 |  |  |"
-    assert lines[4] == "| pd_current | at most 1 (stretch) | uA | extracted |  |  |  | 0.29 |"
+    assert lines[0] == "| Row | Figure | Limit | Unit | View | tt | ss_cold | ss_hot | ff_cold |"
+    assert lines[2] == "| s21 | Least S21 | at least 12 | dB | extracted | 15.63 |  | 13.6 |  |"
+    assert lines[3] == "| ic_accuracy |  | at least -5, at most 5 | % | extracted | -1.25 to 0.5 | 0.25 |  |  |"
+    assert lines[4] == "| pd_current |  | at most 1 (stretch) | uA | extracted |  |  |  | 0.29 |"
 
 
 def test_views_in_given_order(tmp_path):
@@ -71,10 +72,10 @@ def test_views_in_given_order(tmp_path):
     second = datasheet_table.read_values(write(other, "row,where,value,unit\ns21,tt,17.66,dB\n"))
     limits = datasheet_table.read_limits([write_limits(tmp_path)])
     lines = datasheet_table.table([("schematic", second), ("extracted", first)], limits, ["s21"]).splitlines()
-    assert lines[2].startswith("| s21 | at least 12 | dB | schematic | 17.66 |")
-    assert lines[3].startswith("| s21 | at least 12 | dB | extracted | 15.63 |")
+    assert lines[2].startswith("| s21 | Least S21 | at least 12 | dB | schematic | 17.66 |")
+    assert lines[3].startswith("| s21 | Least S21 | at least 12 | dB | extracted | 15.63 |")
     lines = datasheet_table.table([("extracted", first), ("schematic", second)], limits, ["s21"]).splitlines()
-    assert lines[2].startswith("| s21 | at least 12 | dB | extracted | 15.63 |")
+    assert lines[2].startswith("| s21 | Least S21 | at least 12 | dB | extracted | 15.63 |")
 
 
 def test_spread_orders():
@@ -128,4 +129,27 @@ def test_main_prints(tmp_path, capsys):
     status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}",
                                    "--limits", write_limits(tmp_path), "s21"])
     assert status == 0
-    assert "| s21 | at least 12 | dB | extracted | 15.63 |" in capsys.readouterr().out
+    assert "| s21 | Least S21 | at least 12 | dB | extracted | 15.63 |" in capsys.readouterr().out
+
+
+def test_table_into_document(tmp_path):
+    print("a table written between the markers of a document, twice")
+    document = tmp_path / "sheet.md"
+    document.write_text(f"# Sheet\n\n{datasheet_table.BEGIN}\nold table\n{datasheet_table.END}\n\nAfter.\n")
+    for _ in range(2):
+        status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}", "--limits",
+                                       write_limits(tmp_path), "--into", str(document), "s21"])
+        assert status == 0
+    text = document.read_text()
+    assert "old table" not in text and text.endswith(f"{datasheet_table.END}\n\nAfter.\n")
+    assert text.count("| s21 | Least S21 | at least 12 | dB | extracted | 15.63 |  | 13.6 |  |") == 1
+
+
+@pytest.mark.parametrize("text", ["# Sheet\n", "<!-- end of table -->\n<!-- table written by scripts/datasheet_table.py -->\n"])
+def test_document_without_markers_fails(tmp_path, text):
+    print("a document with its markers missing or out of order")
+    document = tmp_path / "sheet.md"
+    document.write_text(text)
+    status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}", "--limits",
+                                   write_limits(tmp_path), "--into", str(document), "s21"])
+    assert status == 1 and document.read_text() == text

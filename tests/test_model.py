@@ -258,6 +258,24 @@ def test_resample_of_a_sine_on_uneven_steps():
     assert np.max(np.abs(resampled - np.sin(2 * np.pi * 13e9 * grid + 0.4))) < 1e-5
 
 
+def test_resample_with_a_point_written_twice():
+    print("resampling a sine whose last point ngspice wrote twice")
+    time = np.arange(2000) * 0.5e-12
+    time = np.append(time, time[-1])
+    signal = np.sin(2 * np.pi * 13e9 * time)
+    grid = np.arange(100, 900) * 1e-12
+    resampled = lna_fit.resample(time, signal, grid)
+    assert np.max(np.abs(resampled - np.sin(2 * np.pi * 13e9 * grid))) < 1e-5
+
+
+def test_resample_with_two_values_at_one_time_fails():
+    print("resampling a run with two different values at one time")
+    time = np.append(np.arange(2000) * 0.5e-12, 1999 * 0.5e-12)
+    signal = np.append(np.sin(2 * np.pi * 13e9 * time[:-1]), 0.5)
+    with pytest.raises(FitError):
+        lna_fit.resample(time, signal, np.arange(100, 900) * 1e-12)
+
+
 def test_resample_outside_the_run_fails():
     print("resampling past the end of a run")
     time = np.arange(100) * 1e-12

@@ -24,32 +24,12 @@ Lb, Le and Lc are lumped coils with a Q of 10 at 13 GHz and stay outside the dra
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 793db16 (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The figures at tt are at 2.2 V and 27 C; the corners are those of the locked specification.
+The datasheet (doc/datasheet.md) is the user guide: ports, registers, the calibration and power-down sequences, every row at each corner on the schematic and the extracted core, curves, the Verilog-A model and the open items.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| S21, least over 12 to 14 GHz (dB) | at least 12 | 15.63 | 15.51 | 13.60 | 17.49 | rf |
-| Noise figure, greatest over 12 to 14 GHz (dB) | at most 4.0 | 2.34 | 2.08 | 3.17 | 1.65 | rf (.noise) |
-| S11, greatest over 12 to 14 GHz (dB) | at most -7 | -14.65 | -12.43 | -9.73 | -9.67 | rf |
-| mu, least over 0.1 to 40 GHz | at least 1 | 1.070 | 1.064 | 1.063 | 1.078 | rf |
-| Gain of a 13 GHz transient tone (dB) |  | 16.65 | 16.66 | 14.81 | 18.19 | rf |
-| S21 at 13 GHz (dB) |  | 16.60 | 16.64 | 14.80 | 18.16 | rf |
-| Collector-emitter voltage, enabled (V) | at most 1.5 | 1.02 | 0.95 | 0.94 | 1.25 | rf |
-| Final code |  | 254 | 250 | 319 | 183 | rf |
-| Collector current after calibration (%) | within 5 | -0.09 | +0.11 | +0.23 | -0.41 | rf |
-| Collector current after calibration, 16 mismatch samples (%) | within 5 | -1.09 to +0.77 | -0.96 to +0.60 | -0.71 to +0.89 | -1.27 to +0.54 | cal |
-| Collector current after the clocked search (%) | within 5 | -0.31 | -0.02 | +0.14 | -0.78 | system |
-| Calibration time (us) | at most 2 | 1.625 | 1.625 | 1.625 | 1.625 | system |
-| Gain of a 13 GHz tone, whole circuit (dB) | at least 12 | 16.62 | 16.64 | 14.78 | 18.17 | system |
-| Wake-up error 100 ns after enable (%) | within 5 | +0.14 | -0.46 | -0.17 | +0.04 | system |
-| Wake-up error with vcc moved to the other end of its range (%) | within 5 | +0.70 | +1.45 | +1.39 | -1.27 | system |
-| Time to settle within 5 % after enable (ns) | at most 60 | 50.2 | 55.3 | 59.4 | 42.8 | system |
-| Largest collector-emitter voltage over the run (V) | at most 1.6 | 1.31 | 1.33 | 1.42 | 1.49 | system |
-| Total power (mW) | at most 24 at tt | 13.83 | 12.43 | 13.01 | 14.89 | system |
-| Collector-emitter voltage in power-down (V) | at most 1.5 | 0.25 | 0.31 | 0.22 | 0.28 | powerdown |
-| Bases in power-down (mV) | at most 50 | 0.48 | 0.33 | 4.58 | 0.19 | powerdown |
-| Power-down current at 85 C (uA, stretch) | at most 1 | 0.18 | 0.16 | 0.16 | 0.29 | powerdown |
-| DAC current spread at code 256, vcc 1.75 to 2.3 V (%) | at most 2 | 1.70 | 1.72 | 1.85 | 1.68 | dac_supply |
+Every figure in the table below comes from the clean-clone CI run of @@CI_COMMIT@@ (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The model rows are figures of the Verilog-A model, whose parameters the model bench takes from that circuit at each corner. The table is written by `make datasheet`, which writes the datasheet's table from the same values. The corners are those of the locked specification, and ic_accuracy gives the spread over 16 mismatch samples a corner.
+
+<!-- table written by scripts/datasheet_table.py -->
+<!-- end of table -->
 
 Lb's series loss is the largest noise contributor: 36.6 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, the cal bench gives a figure in all 64 samples at the four corners and puts the collector current within -1.27 and +0.89 % of target. Over 100 mismatch seeds at tt (`make mismatch` at 46103e3, cal bench, schematic with the extracted core and DAC, before the DAC reference's low-supply sink and the comparator's longer pair) the calibrated collector current lies within -1.28 and +0.77 % of target, with a mean of -0.09 % and a standard deviation of 0.41 %, and every seed gives a figure. With iref open, err rises and done stays low at every corner.
 
@@ -67,7 +47,7 @@ The small-signal figures are taken on an operating point that the bench checks. 
 
 ## Using the project
 
-You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Icarus Verilog, Verilator, Python 3.11 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`.
+You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Icarus Verilog, Verilator, Magic, netgen, Yosys with its built-in `read_slang`, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), OpenVAF, Python 3.11 with pytest, numpy, matplotlib and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python packages and checks for the rest.
 
 | Command | What it does |
 |---|---|
@@ -84,6 +64,11 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 | `make mismatch` | Runs the cal bench over 100 mismatch seeds at tt |
 | `make vcc-good-mismatch` | Runs the vcc_good bench over 16 mismatch samples at each of the four corners |
 | `make logic` | Runs the calibration-logic bench in Icarus |
+| `make flow` | Takes cal_logic through the kit's stock OpenROAD flow and times it at the slow and fast corners (`flow/run.sh`) |
+| `make model-sweep` | Runs the model bench and the transistors' compression bench at the four corners, then the model's gain over 0.1 to 40 GHz, compression and IIP3 against tone power (doc/model_sweep.md and the parameter cards in `model/params/`) |
+| `make curves` | Runs rf at the four corners with its noise analysis over 10 to 16 GHz and system at tt, and plots the datasheet's curves into doc/ |
+| `make schematic` | Runs rf, system and powerdown at the four corners with every block as its schematic, into build/schematic |
+| `make datasheet` | Writes the datasheet's results table from the values of a CI run and of `make schematic` |
 
 `make CORNER=ss_hot` runs the benches at another corner, and `JOBS=N` sets how many runs go at once (3 by default).
 
@@ -125,10 +110,12 @@ A rising edge of cal counts only from the third clock after en rises.
 | `layout/` | Magic Tcl scripts of the drawn core, lna_core and dac |
 | `rtl/` | Calibration logic and its d_cosim wrapper |
 | `benches/` | The rf, cal, system, powerdown, bias and iref_absent decks that `signoff` runs, the calibration search that cal and rf share (`search.inc`), block benches under `blocks/`, and the supply-order and crossing configurations with their decks |
-| `scripts/` | Logic build, layout plot and the DAC netlist merge |
+| `model/` | The Verilog-A model, its bench, fits and sweeps, and the parameter cards of the four corners |
+| `flow/` | The OpenROAD flow script of cal_logic, its constraints and the report reader |
+| `scripts/` | Logic build and synthesis, layout and datasheet plots, the datasheet table, the batch ngspice runner and the DAC netlist merge |
 | `tests/` | Python tests, the logic bench under `logic/` and the planted faults under `faults/` |
 | `signoff/` | The configurations, the locked limits and the pending list. The block list and simulator options that all three configurations use are in `cells/library.toml`, and each drawn cell's entry is in `layout/` |
-| `doc/` | Design review table, design failures, crossings and layout plots |
+| `doc/` | The datasheet, design review table, design failures, crossings, model sweeps and plots |
 
 ## Drawn core
 
@@ -140,6 +127,6 @@ lna_core places the ten pair units, ten cascode units and four replica units in 
 
 The plots are made by `scripts/plot_layout.py` from build/layout.
 
-## Not built yet
+## Open items
 
-The Verilog-A model, the OpenROAD flow of the logic, the planted logic fault and the circuit fault that moves a model figure, and the datasheet are not built yet. `signoff/pending` lists them, with every row and run that is still open and its reason.
+`signoff/pending` lists every row and part that is not met yet, with its reason and best figure, and CI prints it. The datasheet's Limitations section gives the same items in a user's terms.

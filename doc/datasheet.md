@@ -68,13 +68,37 @@ A search is aborted and started again when en falls during it, however briefly, 
 
 The detector's threshold spreads down to about 1.81 V over mismatch, so a search that starts while vcc is still ramping slowly can run below the supply range. The DAC and its reference hold the current of a code within 2 % from 1.75 to 2.3 V, so a code found there still gives the calibrated current once vcc has reached its range.
 
+## Power-down
+
+With en low the core's supply header opens, both bases are pulled to ground and the logic's clock gate shuts once the logic is idle. You should also stop the clock at its source. The leakage of the whole circuit at 85 C is @@PD_HELD@@ with the clock held low, but the clock gate's input still switches while the bench clock runs, and the logic alone then draws @@PD_RUNNING@@ (powerdown bench, @@PD_RUN@@).
+
 ## Performance
 
-@@RESULTS@@
+Every row of the specification is listed below with its figure at each corner, in two views:
+
+- extracted: the clean-clone CI run of @@CI_COMMIT@@ (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC as extracted from their layouts and every other block as its schematic. The model rows (model_agreement, model_gain and iip3) are figures of the Verilog-A model with parameters taken from that circuit, and the logic and flow rows have no corner.
+- schematic: `make schematic` at @@SCHEMATIC_COMMIT@@, the rf, system and powerdown benches with every block as its schematic, the core and the DAC too. The other benches were not run on the schematic.
+
+The corners are tt (2.2 V, 27 C), ss_cold (2.1 V, -40 C), ss_hot (2.1 V, 85 C) and ff_cold (2.3 V, -40 C), with vddl at 1.2, 1.08, 1.08 and 1.32 V. pd_current is taken at 85 C at each corner's process and supply. ic_accuracy gives the spread over 16 mismatch samples a corner. Rows marked stretch gate nothing.
+
+<!-- table written by scripts/datasheet_table.py -->
+<!-- end of table -->
+
+The input network is tuned to the extracted core, whose base bus adds capacitance that the schematic lacks, so S11 on the schematic misses its limit at three corners while the extracted core meets it. The binding figures are the extracted ones. The project's own rows (the clocked search, wake-up with vcc moved, settling, and the largest collector-emitter voltage over a whole run) are in the README's results table.
 
 ## Curves
 
-@@CURVES@@
+The curves below come from `make curves` at @@CURVES_COMMIT@@ (`scripts/plot_curves.py`), with the core and the DAC extracted. The rf bench ran at the four corners with its noise analysis widened to 10 to 16 GHz, and the system bench at tt. The shaded band is 12 to 14 GHz and the dashed lines are the limits.
+
+![S21, S11 and noise figure](rf_curves.png)
+
+The calibration trace shows the code and the pair current through the first search at tt, from 100 ns before en rises. The red line marks done. The pair current briefly reaches about 9 mA when the code steps from 256 to 128 at the first decision. The cause of this spike has not been traced, and the largest collector-emitter voltage over the whole run stays within its row (vce_run, 1.6 V).
+
+![Calibration trace](calibration_trace.png)
+
+The wake-up plot shows the pair current after en rises on the kept code at tt. The dashed line is the 100 ns wake-up budget.
+
+![Wake-up current](wake_current.png)
 
 ## Layout
 
@@ -86,8 +110,39 @@ The drawn core holds the ten pair units, the ten cascode units and the four repl
 
 ## Verilog-A model
 
-@@MODEL@@
+`model/dewbeam_lna.va` is a Verilog-A model of the amplifier for system simulation, with ports rfin, rfout, vcc and gnd. It holds the small-signal cascode as a circuit: the input DC-block and bias choke, Lb with its loss and the base bus, the pair with its base resistance, input capacitance and feedback capacitance, Le with its loss and the emitter bus, the cascode with its base held at AC ground, the output tank (Lc, its loss and the damping resistor), the supply feed with its bypass, and the output DC-block and shunt. The pair's collector current is an exponential of its junction voltage with slope gm at the calibrated current ic0, which gives the second- and third-order terms for compression and intermodulation. A bare cubic, tried first, gained up to 4 dB at tt as the drive rose, where the transistors compress, so the junction is an exponential, and the model bench holds its second- and third-order terms within 20 % of a cubic fit to a DC sweep of the pair.
+
+Compile the model with OpenVAF and load it in ngspice with a parameter card of one corner:
+
+```
+openvaf model/dewbeam_lna.va -o dewbeam_lna.osdi
+```
+
+```
+.include model/params/dewbeam_lna_tt.sp
+vcc vcc 0 dc 2.2
+n1 rfin rfout vcc 0 dewbeam_lna_model
+.control
+pre_osdi dewbeam_lna.osdi
+...
+.endc
+```
+
+The four cards in `model/params/` are written by the model bench (`make model-sweep` at @@MODEL_COMMIT@@). The bench runs the calibration search on the whole circuit, sets the RF path on the search's bias with the core extracted, and takes the parameters from its S-parameters, the core's admittance, a DC sweep of the pair and the passives' impedances at 13 GHz. The model's S21 at 13 GHz lies within @@MODEL_ERROR@@ dB of the transistors at every corner (model_agreement row above).
+
+Model sweeps, from `make model-sweep` at @@MODEL_COMMIT@@ (written by `model/model_sweep.py`):
+
+@@MODEL_TABLE@@
+
+The model holds the small-signal gain and the low-level third-order intermodulation, but it compresses too little. It has no limit on the collector swing and no shift of the bias with drive, so its gain falls by less than 1 dB up to 6 dBm of input, while the transistors reach their 1 dB compression point at @@P1DB_RANGE@@ dBm of input (compression bench). Use the transistor figures for compression. The model also carries no noise and does not model the calibration, power-down or the supply current. Its DC operating point stands for the replica bias through a fixed voltage at the choke.
 
 ## Limitations
 
-@@LIMITATIONS@@
+The items below are open and are listed in `signoff/pending` with their figures.
+
+- The DAC's own current settles within 2 % in 36.6 ns at tt but takes up to 68.4 ns at the other corners and 71.0 ns at a crossing of fast transistors with slow passives, against an aim of 40 ns. The pair current still settles within 5 % by 60 ns at every corner (wake_settle).
+- With the bench clock left running in power-down the logic draws @@PD_RUNNING@@ at 85 C (see Power-down), so stop the clock.
+- The kept code is not corrected for temperature. How far the die temperature can move after a search before the current leaves 5 % has not been measured, so pulse cal after the temperature has moved.
+- The model's compression is too soft (see Verilog-A model).
+- The noise figure comes from a .noise analysis on the calibrated operating point. ngspice has no periodic noise analysis, so the noise that the running clock and the comparator add is not included, and the figure is an estimate for the clocked circuit.
+- Only lna_core and the DAC are drawn. The coils are lumped models with a Q of 10 and stay outside the drawn core, and every other block is simulated as its schematic with estimated wire loads.

@@ -71,3 +71,14 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 - **Search stop passed over.** A first version of the single-transient search stopped on time equal to each period's end. At the fast_hot crossing no time step landed on the third stop, so every later bit was read one period late and the search ended on code 224 while the circuit held 225 (make crossings). Each stop now waits for the first time point past its period's end and is deleted once read, and a read more than 20 ns late stops the run (tests/test_cal_search.py applies a late stop to a copy and expects the run to stop).
 - **Clock edges through a kit buffer.** In the system bench the 50 MHz clock went through a 200 ohm resistor and a kit buffer before its bridge into the logic. No analog node uses it, but its edges took a third of the run's time steps (38,498 accepted steps and 560 s at tt against 25,103 and 405 s without it). With the clock straight from the digital oscillator into the logic, ngspice stopped with 'time reversal in Icarus Shim VPI' at 3.11 us in three of eight runs (system at tt, iref_absent at ss_cold and ff_cold), where a rejected step went back past a clock edge that the logic had already taken. The clock now passes through its output bridge's 100 ps ramp and back through an input bridge, with no buffer. The six runs of system and iref_absent at tt, ss_cold and ff_cold then finished with the figures of the buffered clock (code, err and done alike, calibration time within 0.1 ns), system at tt in 313 s.
 - **CI cost of the dac bench.** The dac bench read static averages over 30 ns windows but ran its transients with 50 ps steps, 88 s a run, and the clean-clone CI run of 793db16 took 19 min 39 s and 118 CPU-minutes against a budget of 20 minutes and 120. With 1 ns steps a run takes about 14 s, and at tt and ff_cold every figure of the bench is the same to five digits except the step from code 255 to 256, which moved by 5e-5 LSB (signoff sim of the bench before and after).
+
+## Model
+
+- **Cubic junction.** The first model gave the pair a cubic transconductance with the coefficients of a fit to the pair's DC sweep. Its third-order term is positive, as an exponential's is, so the gain rose by up to 4 dB at tt as the drive rose, where the transistors compress. The junction is now an exponential of slope gm at the calibrated current, and the model bench holds its second- and third-order terms within 20 % of the cubic fit.
+- **Compression too soft.** The exponential junction with its degeneration still compresses far less than the transistors. At tt the transistors' gain at 13 GHz falls 1 dB at -17.2 dBm of input and is 2.6 dB down at -11 dBm (compression bench), while the model's falls by less than 1 dB up to 6 dBm. The model has no limit on the collector swing and no bias shift with drive. It is not changed yet, and the datasheet gives the transistor figures for compression.
+- **A time written twice.** The model sweep stopped at ff_cold on the two-tone run at -15 dBm, because ngspice wrote the last time point twice and the resampling took any repeated time as garbled data. A repeated time with the same value is now dropped, and two different values at one time still fail.
+
+## Power-down bench
+
+- **Logic in the analog deck.** A first power-down bench put the synthesised logic's 2,100 transistors into the analog deck, which made each run about eight times slower (131 against 16 CPU seconds at tt), or about 15 CPU-minutes more over CI's eight runs. In power-down the two parts meet only at static levels, so the logic now runs in a deck of its own at the same corner and the currents add. The bench checks that cmp and en_ack stay low in the analog deck, where the logic deck holds them low. The logic deck takes about 31 s a run.
+- **Charge integrator at zero.** The logic deck first read 0 uA, exactly. Its integrator, a 1 F capacitor charged by the supply current, floated to about 30 kV in the operating point, where the capacitor is open, and 0.2 uA over 100 ns moved it by 2e-14 V, far below the solver's tolerance. The source is now off in the operating point and the capacitor is 1 pF. With 0.5 ns in place of 2 ns largest steps the figures moved by 0.01 %. A current of zero or below now fails the bench.
