@@ -305,15 +305,19 @@ def resample(time, signal, grid):
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
         raise FitError("resampling needs finite values")
 
-    # drop a point that ngspice wrote twice at a breakpoint
-    repeated = np.diff(time) == 0
-    if np.any(repeated):
-        scale = max(float(np.max(np.abs(signal))), 1e-30)
-        if np.any(np.abs(np.diff(signal)[repeated]) > 1e-9 * scale):
-            raise FitError("two different values at one time")
-        keep = np.concatenate(([True], ~repeated))
-        time, signal = time[keep], signal[keep]
-    if len(time) < 4 or np.any(np.diff(time) < 0):
+    # merge the two points that ngspice can leave at a breakpoint
+    # They lie about 1e-16 s apart, below the printed digits, and a four-point stencil across
+    # them would divide by that gap. A smooth signal moves little over a millionth of a step.
+    steps = np.diff(time)
+    if np.any(steps > 0):
+        crowded = (steps >= 0) & (steps <= 1e-6 * np.median(steps[steps > 0]))
+        if np.any(crowded):
+            span = max(float(np.ptp(signal)), 1e-30)
+            if np.any(np.abs(np.diff(signal)[crowded]) > 1e-3 * span):
+                raise FitError("two different values at one time")
+            keep = np.concatenate((~crowded, [True]))
+            time, signal = time[keep], signal[keep]
+    if len(time) < 4 or np.any(np.diff(time) <= 0):
         raise FitError("resampling needs at least four samples at rising times")
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise FitError("the grid reaches outside the simulated time")

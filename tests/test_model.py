@@ -271,9 +271,20 @@ def test_resample_with_a_point_written_twice():
 def test_resample_with_two_values_at_one_time_fails():
     print("resampling a run with two different values at one time")
     time = np.append(np.arange(2000) * 0.5e-12, 1999 * 0.5e-12)
-    signal = np.append(np.sin(2 * np.pi * 13e9 * time[:-1]), 0.5)
+    signal = np.sin(2 * np.pi * 13e9 * time)
+    signal[-1] += 0.5
     with pytest.raises(FitError):
         lna_fit.resample(time, signal, np.arange(100, 900) * 1e-12)
+
+
+def test_resample_across_two_points_a_hair_apart():
+    print("resampling a sine with two points 2e-16 s apart at its end")
+    time = np.arange(2000) * 0.5e-12
+    time = np.append(time, time[-1] + 2e-16)
+    signal = np.sin(2 * np.pi * 13e9 * time)
+    grid = np.arange(100, 999) * 1e-12 + 0.25e-12
+    resampled = lna_fit.resample(time, signal, grid)
+    assert np.max(np.abs(resampled - np.sin(2 * np.pi * 13e9 * grid))) < 1e-5
 
 
 def test_resample_outside_the_run_fails():

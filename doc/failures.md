@@ -75,8 +75,8 @@ Each entry is a failure met on the way, with its cause and the fix that went in.
 ## Model
 
 - **Cubic junction.** The first model gave the pair a cubic transconductance with the coefficients of a fit to the pair's DC sweep. Its third-order term is positive, as an exponential's is, so the gain rose by up to 4 dB at tt as the drive rose, where the transistors compress. The junction is now an exponential of slope gm at the calibrated current, and the model bench holds its second- and third-order terms within 20 % of the cubic fit.
-- **Compression too soft.** The exponential junction with its degeneration still compresses far less than the transistors. At tt the transistors' gain at 13 GHz falls 1 dB at -17.2 dBm of input and is 2.6 dB down at -11 dBm (compression bench), while the model's falls by less than 1 dB up to 6 dBm. The model has no limit on the collector swing and no bias shift with drive. It is not changed yet, and the datasheet gives the transistor figures for compression.
-- **A time written twice.** The model sweep stopped at ff_cold on the two-tone run at -15 dBm, because ngspice wrote the last time point twice and the resampling took any repeated time as garbled data. A repeated time with the same value is now dropped, and two different values at one time still fail.
+- **Compression too soft.** The exponential junction with its degeneration compresses less than the transistors. The model's gain at 13 GHz follows theirs within 0.08 dB up to -20 dBm of input at every corner, but its input P1dB lies 1.8 to 3.6 dB above theirs at tt, ss_cold and ss_hot and is not reached up to 6 dBm at ff_cold, where the transistors' lies at -16.7 dBm (make model-sweep, with the compression bench on the RF path). The model's collector swing has no limit. The model is not changed yet, and the datasheet gives the transistor figures for compression.
+- **A time written twice.** The model sweep stopped at ff_cold on the two-tone run at -15 dBm, because ngspice left two points at the run's end about 1e-16 s apart, which its eight printed digits showed as one time, and the resampling took them for garbled data. Points closer than a millionth of a step are now merged when their values agree within 0.1 % of the signal's span, and two different values at one time still fail.
 
 ## Power-down bench
 
