@@ -51,7 +51,7 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic's simulation image, draws and extracts the layouts, and runs the rf, system and powerdown benches at tt, printing their figures (5 min 51 s on 8 cores, fresh clone of cdfa4bb with an empty HOME) |
+| `make` | Builds the logic's simulation image, draws and extracts the layouts, and runs the rf, system and powerdown benches at tt, printing their figures (6 min 17 s and 9.8 CPU-minutes on 8 cores shared with another run, fresh clone of d2d5236 with an empty HOME) |
 | `make layout` | Draws lna_core and dac with Magic from `layout/*.tcl` into build/layout |
 | `make extract` | Extracts the DAC with Magic and merges its parallel units (`scripts/merge_units.py`) into the netlist that signoff simulates |
 | `make test` | Builds the logic image, draws and extracts the layouts, runs the Python tests and `signoff run` on every configuration in `signoff/` |
