@@ -82,8 +82,10 @@ exactly that.
        corner, with its clock held low after reset. At tt and 85 C the analog part draws
        0.166 uA and the logic 0.220 uA, 0.387 uA in all (``signoff sim`` of powerdown at
        5dcebd9, extracted core and DAC). With the bench clock running into the shut gate
-       the logic draws 0.836 uA, so the whole circuit reaches 1.00 uA. That case is listed
-       in signoff/pending.
+       the logic draws 0.836 uA, so the whole circuit reaches 1.00 uA. At ff and 85 C the
+       logic's kit cells leak 1.45 uA with the clock held, and the whole circuit draws
+       1.61 uA against the 1 uA stretch row (``make schematic`` at 5dcebd9). Both misses
+       are listed in signoff/pending.
    * - 8
      - With 8 bits the LSB reaches 1.2 % and a high draw at ss_hot saturates the DAC.
      - moderate
