@@ -141,12 +141,15 @@ SPEC_ROWS := s21 nf s11 stability vce ic_accuracy cal_time wake power vce_pd pd_
   bias_stability function_tt function model_agreement model_gain logic_bench logic_checks logic_reset \
   flow_setup flow_hold flow_violations iip3 pd_current
 PROJECT_ROWS := ic_realtime wake_supply wake_settle vce_run tone_agreement small_signal_op
+ROW_LABELS := --label model_agreement=model --label model_gain=model --label iip3=model \
+  --label logic_bench=RTL --label logic_checks=RTL --label logic_reset=RTL \
+  --label flow_setup=routed --label flow_hold=routed --label flow_violations=routed
 
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py --view extracted=$(CI_VALUES) --view schematic=$(SCHEMATIC_VALUES) \
-	  --limits signoff/dewbeam.limits.toml --limits signoff/dewbeam.toml --into doc/datasheet.md $(SPEC_ROWS)
+	  --limits signoff/dewbeam.limits.toml --limits signoff/dewbeam.toml $(ROW_LABELS) --into doc/datasheet.md $(SPEC_ROWS)
 	$(PYTHON) scripts/datasheet_table.py --view extracted=$(CI_VALUES) \
-	  --limits signoff/dewbeam.limits.toml --limits signoff/dewbeam.toml --into README.md $(SPEC_ROWS) $(PROJECT_ROWS)
+	  --limits signoff/dewbeam.limits.toml --limits signoff/dewbeam.toml $(ROW_LABELS) --into README.md $(SPEC_ROWS) $(PROJECT_ROWS)
 
 # The main benches with every block as its schematic, the drawn core and DAC too
 schematic: rtl

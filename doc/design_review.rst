@@ -84,8 +84,9 @@ exactly that.
        5dcebd9, extracted core and DAC). With the bench clock running into the shut gate
        the logic draws 0.836 uA, so the whole circuit reaches 1.00 uA. At ff and 85 C the
        logic's kit cells leak 1.45 uA with the clock held, and the whole circuit draws
-       1.61 uA against the 1 uA stretch row (``make schematic`` at 5dcebd9). Both misses
-       are listed in signoff/pending.
+       1.66 uA against the 1 uA stretch row (clean-clone CI run of 36ecebc, extracted core
+       and DAC; 1.61 uA in ``make schematic`` at 5dcebd9). Both misses are listed in
+       signoff/pending.
    * - 8
      - With 8 bits the LSB reaches 1.2 % and a high draw at ss_hot saturates the DAC.
      - moderate

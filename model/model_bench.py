@@ -249,32 +249,21 @@ def run_core(folder, header, netlist, kept, op):
     if not devices:
         raise BenchError("lna_core holds no npn13G2")
     temperatures = "\n".join(f"let rise = v(xcore.{name}.t)\necho \"rise_{name.lower()} = $&rise\"" for name in devices)
+    # drive the base, the emitter and the collector in turn, one column of Y a run
+    runs = []
+    for column, (before, driven) in enumerate([(None, "vb"), ("vb", "ve"), ("ve", "vc")], 1):
+        if before:
+            runs.append(f"alter {before} acmag=0\nalter {driven} acmag=1")
+        runs.append("ac lin 40 1G 40G\nlet yb = 0 - i(vb)\nlet ye = 0 - i(ve)\nlet yc = 0 - i(vc)\n"
+                    f"wrdata core_y{column}.txt yb ye yc")
+    admittance_runs = "\n".join(runs)
     control = f"""op
 let ic = 0 - i(vc)
 echo "core_ic = $&ic"
 let vb2_op = v(vb2)
 echo "core_vb2 = $&vb2_op"
 {temperatures}
-ac lin 40 1G 40G
-let yb = 0 - i(vb)
-let ye = 0 - i(ve)
-let yc = 0 - i(vc)
-wrdata core_y1.txt yb ye yc
-alter vb acmag=0
-alter ve acmag=1
-ac lin 40 1G 40G
-let yb = 0 - i(vb)
-let ye = 0 - i(ve)
-let yc = 0 - i(vc)
-wrdata core_y2.txt yb ye yc
-alter ve acmag=0
-alter vc acmag=1
-ac lin 40 1G 40G
-let yb = 0 - i(vb)
-let ye = 0 - i(ve)
-let yc = 0 - i(vc)
-wrdata core_y3.txt yb ye yc
-"""
+{admittance_runs}"""
     log, used = ngspice(folder, "core", core_deck(header, netlist, vb2_lines, op, control))
     values = spice_batch.printed_values(log, ["core_ic", "core_vb2"] + [f"rise_{name.lower()}" for name in devices])
     admittance = None

@@ -78,16 +78,28 @@ def corner_of(where):
     return None
 
 
+def number(value):
+    """A figure to four significant digits, or whole when it is a count."""
+    if value == int(value) and abs(value) < 1e9:
+        return str(int(value))
+    return f"{value:.4g}"
+
+
 def spread(samples):
     """One figure, or the least and greatest of several."""
     low, high = min(samples), max(samples)
     if low == high:
-        return f"{low:.4g}"
-    return f"{low:.4g} to {high:.4g}"
+        return number(low)
+    return f"{number(low)} to {number(high)}"
 
 
-def table(views, limits, rows):
-    """One line a row and view, in the order given, skipping views that lack the row."""
+def table(views, limits, rows, labels=None):
+    """One line a row and view, in the order given, skipping views that lack the row.
+
+    labels names the view of a row whose figure comes from another view than its run's, such as
+    a model or RTL figure in a run of the extracted circuit.
+    """
+    labels = labels or {}
     lines = ["| Row | Figure | Limit | Unit | View | " + " | ".join(CORNERS) + " |",
              "|---|---|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
@@ -100,7 +112,8 @@ def table(views, limits, rows):
             found = True
             cells = [spread(values[row][corner]) if corner in values[row] else "" for corner in CORNERS]
             limit, about = limits[row]
-            lines.append(f"| {row} | {about} | {limit} | {units[row]} | {label} | " + " | ".join(cells) + " |")
+            lines.append(f"| {row} | {about} | {limit} | {units[row]} | {labels.get(row, label)} | "
+                         + " | ".join(cells) + " |")
         if not found:
             raise TableError(f"row {row} is in none of the runs")
     return "\n".join(lines)
@@ -127,6 +140,8 @@ def main(argv=None):
     parser.add_argument("--limits", action="append", required=True, metavar="TOML",
                         help="configuration or limits file holding the rows")
     parser.add_argument("--into", metavar="DOCUMENT", help="write the table between the markers of a document")
+    parser.add_argument("--label", action="append", default=[], metavar="ROW=LABEL",
+                        help="the view of a row whose figure comes from another view than its run's")
     parser.add_argument("rows", nargs="+", help="rows to print, in order")
     args = parser.parse_args(argv)
     try:
@@ -136,7 +151,15 @@ def main(argv=None):
             if not separator or not label or not path:
                 raise TableError(f"view {view!r} is not LABEL=PATH")
             views.append((label, read_values(path)))
-        text = table(views, read_limits(args.limits), args.rows)
+        labels = {}
+        for pair in args.label:
+            row, separator, label = pair.partition("=")
+            if not separator or not row or not label:
+                raise TableError(f"label {pair!r} is not ROW=LABEL")
+            if row not in args.rows:
+                raise TableError(f"label of row {row}, which is not printed")
+            labels[row] = label
+        text = table(views, read_limits(args.limits), args.rows, labels)
         if args.into:
             fill(args.into, text)
             print(f"table of {len(args.rows)} rows written into {args.into}")

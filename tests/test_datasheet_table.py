@@ -153,3 +153,28 @@ def test_document_without_markers_fails(tmp_path, text):
     status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}", "--limits",
                                    write_limits(tmp_path), "--into", str(document), "s21"])
     assert status == 1 and document.read_text() == text
+
+
+def test_counts_print_whole():
+    print("a count of 35,040 checks and a slack of 0.106 ns")
+    assert datasheet_table.spread([35040.0]) == "35040"
+    assert datasheet_table.spread([0.106]) == "0.106"
+    assert datasheet_table.spread([0.0, 2.0]) == "0 to 2"
+
+
+def test_row_label_overrides_view(tmp_path, capsys):
+    print("s21 labelled as a model figure in a run of the extracted circuit")
+    status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}", "--limits", write_limits(tmp_path),
+                                   "--label", "s21=model", "s21", "ic_accuracy"])
+    out = capsys.readouterr().out
+    assert status == 0
+    assert "| s21 | Least S21 | at least 12 | dB | model | 15.63 |" in out
+    assert "| ic_accuracy |  | at least -5, at most 5 | % | extracted |" in out
+
+
+@pytest.mark.parametrize("label", ["s21", "nf=model"])
+def test_bad_row_label_fails(tmp_path, label):
+    print(f"a row label {label!r} that is garbled or names a row not printed")
+    status = datasheet_table.main(["--view", f"extracted={write(tmp_path, KNOWN)}", "--limits", write_limits(tmp_path),
+                                   "--label", label, "s21"])
+    assert status == 1

@@ -26,12 +26,45 @@ Lb, Le and Lc are lumped coils with a Q of 10 at 13 GHz and stay outside the dra
 
 The datasheet (doc/datasheet.md) is the user guide: ports, registers, the calibration and power-down sequences, every row at each corner on the schematic and the extracted core, curves, the Verilog-A model and the open items.
 
-Every figure in the table below comes from the clean-clone CI run of @@CI_COMMIT@@ (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The model rows are figures of the Verilog-A model, whose parameters the model bench takes from that circuit at each corner. The table is written by `make datasheet`, which writes the datasheet's table from the same values. The corners are those of the locked specification, and ic_accuracy gives the spread over 16 mismatch samples a corner.
+Every figure in the table below comes from the clean-clone CI run of 36ecebc (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The model rows are figures of the Verilog-A model, whose parameters the model bench takes from that circuit at each corner. The table is written by `make datasheet`, which writes the datasheet's table from the same values. The corners are those of the locked specification, and ic_accuracy gives the spread over 16 mismatch samples a corner.
 
 <!-- table written by scripts/datasheet_table.py -->
+| Row | Figure | Limit | Unit | View | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| s21 | S21, least across 12 to 14 GHz, after calibration | at least 12 | dB | extracted | 15.63 | 15.51 | 13.6 | 17.49 |
+| nf | Noise figure from .noise, greatest across 12 to 14 GHz | at most 4 | dB | extracted | 2.337 | 2.08 | 3.168 | 1.65 |
+| s11 | S11, greatest across 12 to 14 GHz | at most -7 | dB | extracted | -14.65 | -12.43 | -9.728 | -9.672 |
+| stability | Least mu factor from 0.1 to 40 GHz (above 1 is unconditionally stable) | at least 1 |  | extracted | 1.07 | 1.064 | 1.063 | 1.078 |
+| vce | Greatest DC collector-emitter voltage of any HBT, enabled and calibrated | at most 1.5 | V | extracted | 1.019 | 0.9493 | 0.935 | 1.253 |
+| ic_accuracy | Input-pair collector current after calibration, against its target, with mismatch | at least -5, at most 5 | % | extracted | -1.089 to 0.7661 | -0.9562 to 0.5967 | -0.7145 to 0.8889 | -1.274 to 0.5361 |
+| cal_time | Calibration time from reset release to done, 50 MHz clock, whole circuit | at most 2 | us | extracted | 1.625 | 1.625 | 1.625 | 1.625 |
+| wake | Collector current 100 ns after enable on the retained code, against its calibrated value | at least -5, at most 5 | % | extracted | 0.1354 | -0.4601 | -0.1732 | 0.03923 |
+| power | Total power from both supplies, enabled and calibrated | at most 24 | mW | extracted | 13.83 |  |  |  |
+| vce_pd | Greatest DC collector-emitter voltage of any HBT in power-down | at most 1.5 | V | extracted | 0.2511 | 0.3075 | 0.2189 | 0.282 |
+| pd_bases | Greatest voltage on the input and cascode bases in power-down (pulled to ground, not floating) | at most 0.05 | V | extracted | 0.0005048 | 0.0003469 | 0.004764 | 0.0001933 |
+| bias_startup | DAC output current after vcc ramps slowly from zero with en high, against its value after an en edge (the reference leaves its zero-current state) | at least -1, at most 1 | % | extracted | 7.917e-05 | 2.228e-05 | -6.385e-05 | 0 |
+| bias_stability | Phase margin of the DAC reference's regulation loop, loaded by the whole DAC gate line | at least 45 | deg | extracted | 86.92 | 100 | 96.11 | 73 |
+| function_tt | Whole circuit calibrates with its logic, then amplifies a 13 GHz tone | at least 12 | dB | extracted | 16.62 |  |  |  |
+| function | Whole circuit calibrates with its logic, then amplifies a 13 GHz tone | at least 12 | dB | extracted | 16.62 | 16.64 | 14.78 | 18.17 |
+| model_agreement | Model S21 at 13 GHz minus the transistor S21 at the same corner | at least -0.5, at most 0.5 | dB | model | -0.0407 | -0.0128 | -0.0159 | -0.0634 |
+| model_gain | Model S21 at 13 GHz, held to the gain limit as every view of the amplifier is | at least 12 | dB | model | 16.63 | 16.68 | 14.82 | 18.15 |
+| logic_bench | Failed checks in the self-checking calibration-logic bench | at most 0 |  | RTL | 0 |  |  |  |
+| logic_checks | Checks made by the calibration-logic bench | at least 1 |  | RTL | 35040 |  |  |  |
+| logic_reset | Outputs unknown after reset, in Icarus | at most 0 |  | RTL | 0 |  |  |  |
+| flow_setup | Worst setup slack of the routed logic, slow and fast corners | at least 0 | ns | routed | 4.361 |  |  |  |
+| flow_hold | Worst hold slack of the routed logic, slow and fast corners | at least 0 | ns | routed | 0.106 |  |  |  |
+| flow_violations | Routing DRC and antenna violations of the routed logic | at most 0 |  | routed | 0 |  |  |  |
+| iip3 | IIP3 from a two-tone test at 13 GHz, on the model | at least -12 (stretch) | dBm | model | -6.65 | -7.624 | -6.388 | -7.04 |
+| pd_current | Current from both supplies in power-down, at 85 C | at most 1 (stretch) | uA | extracted | 0.3866 | 0.184 | 0.184 | 1.66 |
+| ic_realtime | Input-pair collector current after the clocked search of the whole circuit, against 100 times iref | at least -5, at most 5 | % | extracted | -0.3089 | -0.01844 | 0.1408 | -0.7822 |
+| wake_supply | Collector current 100 ns after enable with vcc moved to the other end of its range since calibration | at least -5, at most 5 | % | extracted | 0.6996 | 1.451 | 1.386 | -1.273 |
+| wake_settle | Latest time from an en edge until the pair current stays within 5 % of its calibrated value, over three wake-ups | at most 60 | ns | extracted | 50.18 | 55.29 | 59.36 | 42.78 |
+| vce_run | Largest collector-emitter voltage of any HBT over the whole system run, wake-ups and power-downs included, against the kit model's vce_max | at most 1.6 | V | extracted | 1.31 | 1.334 | 1.418 | 1.488 |
+| tone_agreement | Gain of a short 13 GHz transient tone less S21 at 13 GHz, on the calibrated circuit | at least -0.3, at most 0.3 | dB | extracted | -0.04349 | -0.02618 | -0.008566 | -0.03872 |
+| small_signal_op | Largest shift of the operating points that .sp and .noise found for themselves from the search's own, across Rs and at the pair's base | at most 0.5 | mV | extracted | 0.003546 | 0.0009774 | 0.0002191 | 0.005877 |
 <!-- end of table -->
 
-Lb's series loss is the largest noise contributor: 36.6 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`). Over mismatch, the cal bench gives a figure in all 64 samples at the four corners and puts the collector current within -1.27 and +0.89 % of target. Over 100 mismatch seeds at tt (`make mismatch` at 46103e3, cal bench, schematic with the extracted core and DAC, before the DAC reference's low-supply sink and the comparator's longer pair) the calibrated collector current lies within -1.28 and +0.77 % of target, with a mean of -0.09 % and a standard deviation of 0.41 %, and every seed gives a figure. With iref open, err rises and done stays low at every corner.
+Lb's series loss is the largest noise contributor: 36.6 % of the band's output noise at tt and 29.3 % at ss_hot (rf, `noise_lb_pct`, the same CI run). In that run the cal bench gives a figure in all 64 mismatch samples at the four corners and puts the collector current within -1.27 and +0.89 % of target. Over 100 mismatch seeds at tt (`make mismatch` at 46103e3, cal bench, schematic with the extracted core and DAC, before the DAC reference's low-supply sink and the comparator's longer pair) the calibrated collector current lies within -1.28 and +0.77 % of target, with a mean of -0.09 % and a standard deviation of 0.41 %, and every seed gives a figure. With iref open, err rises and done stays low at every corner.
 
 The start-up cases outside CI were run on the circuit of 793db16 (schematic with the extracted core and DAC), and every row of `benches/system_cases.toml` and of the system bench was met. With vcc rising slowly through the detector's threshold (`make slow-ramp`), the searches ended with vcc at 1.89 to 1.92 V on codes 257, 252, 321 and 186 at tt, ss_cold, ss_hot and ff_cold, and the pair current on the corner's supply was +1.47, +1.15, +0.92 and +2.07 % from target. An 8 ns drop of en after the bit-7 strobe (`make en-drop`) aborted the search, which started again and ended on code 254 with the pair current -0.31 % from target. At the slow, cold crossing (`make system-slow-cold`) the pair current settled within 5 % 58.3 ns after enable.
 

@@ -70,25 +70,65 @@ The detector's threshold spreads down to about 1.81 V over mismatch, so a search
 
 ## Power-down
 
-With en low the core's supply header opens, both bases are pulled to ground and the logic's clock gate shuts once the logic is idle. You should also stop the clock at its source. The leakage of the whole circuit at 85 C is @@PD_HELD@@ with the clock held low, but the clock gate's input still switches while the bench clock runs, and the logic alone then draws @@PD_RUNNING@@ (powerdown bench, @@PD_RUN@@).
+With en low the core's supply header opens, both bases are pulled to ground and the logic's clock gate shuts once the logic is idle. The supply current of the whole circuit at 85 C with the clock held low is 0.39 uA at tt and 0.18 uA at the ss corners, but 1.66 uA at ff_cold's process and supplies, where the logic's 194 kit cells leak 1.45 uA (pd_current row below). This misses the specification's 1 uA stretch target at ff. You should also stop the clock at its source in power-down. While the bench clock runs, the clock gate's input still switches, and the logic alone draws 0.56 to 2.18 uA at 85 C over the corners, 0.84 uA at tt (powerdown bench, clean-clone CI run of 36ecebc).
 
 ## Performance
 
 Every row of the specification is listed below with its figure at each corner, in two views:
 
-- extracted: the clean-clone CI run of @@CI_COMMIT@@ (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC as extracted from their layouts and every other block as its schematic. The model rows (model_agreement, model_gain and iip3) are figures of the Verilog-A model with parameters taken from that circuit, and the logic and flow rows have no corner.
-- schematic: `make schematic` at @@SCHEMATIC_COMMIT@@, the rf, system and powerdown benches with every block as its schematic, the core and the DAC too. The other benches were not run on the schematic.
+- extracted: the clean-clone CI run of 36ecebc (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC as extracted from their layouts and every other block as its schematic. The model rows (model_agreement, model_gain and iip3) are figures of the Verilog-A model with parameters taken from that circuit, and the logic and flow rows have no corner.
+- schematic: `make schematic` at 5dcebd9 (the circuit and benches are the same in 36ecebc), the rf, system and powerdown benches with every block as its schematic, the core and the DAC too. The other benches were not run on the schematic.
 
 The corners are tt (2.2 V, 27 C), ss_cold (2.1 V, -40 C), ss_hot (2.1 V, 85 C) and ff_cold (2.3 V, -40 C), with vddl at 1.2, 1.08, 1.08 and 1.32 V. pd_current is taken at 85 C at each corner's process and supply. ic_accuracy gives the spread over 16 mismatch samples a corner. Rows marked stretch gate nothing.
 
 <!-- table written by scripts/datasheet_table.py -->
+| Row | Figure | Limit | Unit | View | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| s21 | S21, least across 12 to 14 GHz, after calibration | at least 12 | dB | extracted | 15.63 | 15.51 | 13.6 | 17.49 |
+| s21 | S21, least across 12 to 14 GHz, after calibration | at least 12 | dB | schematic | 17.66 | 17.97 | 16.08 | 18.35 |
+| nf | Noise figure from .noise, greatest across 12 to 14 GHz | at most 4 | dB | extracted | 2.337 | 2.08 | 3.168 | 1.65 |
+| nf | Noise figure from .noise, greatest across 12 to 14 GHz | at most 4 | dB | schematic | 2.581 | 2.364 | 3.433 | 1.848 |
+| s11 | S11, greatest across 12 to 14 GHz | at most -7 | dB | extracted | -14.65 | -12.43 | -9.728 | -9.672 |
+| s11 | S11, greatest across 12 to 14 GHz | at most -7 | dB | schematic | -5.778 | -6.378 | -8.745 | -4.098 |
+| stability | Least mu factor from 0.1 to 40 GHz (above 1 is unconditionally stable) | at least 1 |  | extracted | 1.07 | 1.064 | 1.063 | 1.078 |
+| stability | Least mu factor from 0.1 to 40 GHz (above 1 is unconditionally stable) | at least 1 |  | schematic | 1.07 | 1.064 | 1.063 | 1.078 |
+| vce | Greatest DC collector-emitter voltage of any HBT, enabled and calibrated | at most 1.5 | V | extracted | 1.019 | 0.9493 | 0.935 | 1.253 |
+| vce | Greatest DC collector-emitter voltage of any HBT, enabled and calibrated | at most 1.5 | V | schematic | 1.019 | 0.9493 | 0.935 | 1.253 |
+| ic_accuracy | Input-pair collector current after calibration, against its target, with mismatch | at least -5, at most 5 | % | extracted | -1.089 to 0.7661 | -0.9562 to 0.5967 | -0.7145 to 0.8889 | -1.274 to 0.5361 |
+| cal_time | Calibration time from reset release to done, 50 MHz clock, whole circuit | at most 2 | us | extracted | 1.625 | 1.625 | 1.625 | 1.625 |
+| cal_time | Calibration time from reset release to done, 50 MHz clock, whole circuit | at most 2 | us | schematic | 1.625 | 1.625 | 1.625 | 1.625 |
+| wake | Collector current 100 ns after enable on the retained code, against its calibrated value | at least -5, at most 5 | % | extracted | 0.1354 | -0.4601 | -0.1732 | 0.03923 |
+| wake | Collector current 100 ns after enable on the retained code, against its calibrated value | at least -5, at most 5 | % | schematic | 0.1448 | -0.4842 | -0.2124 | 0.04503 |
+| power | Total power from both supplies, enabled and calibrated | at most 24 | mW | extracted | 13.83 |  |  |  |
+| power | Total power from both supplies, enabled and calibrated | at most 24 | mW | schematic | 13.83 | 12.43 | 13.01 | 14.89 |
+| vce_pd | Greatest DC collector-emitter voltage of any HBT in power-down | at most 1.5 | V | extracted | 0.2511 | 0.3075 | 0.2189 | 0.282 |
+| vce_pd | Greatest DC collector-emitter voltage of any HBT in power-down | at most 1.5 | V | schematic | 0.3641 | 0.4579 | 0.2527 | 0.4601 |
+| pd_bases | Greatest voltage on the input and cascode bases in power-down (pulled to ground, not floating) | at most 0.05 | V | extracted | 0.0005048 | 0.0003469 | 0.004764 | 0.0001933 |
+| pd_bases | Greatest voltage on the input and cascode bases in power-down (pulled to ground, not floating) | at most 0.05 | V | schematic | 0.0002688 | 0.0001144 | 0.004182 | 0.000115 |
+| bias_startup | DAC output current after vcc ramps slowly from zero with en high, against its value after an en edge (the reference leaves its zero-current state) | at least -1, at most 1 | % | extracted | 7.917e-05 | 2.228e-05 | -6.385e-05 | 0 |
+| bias_stability | Phase margin of the DAC reference's regulation loop, loaded by the whole DAC gate line | at least 45 | deg | extracted | 86.92 | 100 | 96.11 | 73 |
+| function_tt | Whole circuit calibrates with its logic, then amplifies a 13 GHz tone | at least 12 | dB | extracted | 16.62 |  |  |  |
+| function_tt | Whole circuit calibrates with its logic, then amplifies a 13 GHz tone | at least 12 | dB | schematic | 17.95 | 18.48 | 16.79 | 18.63 |
+| function | Whole circuit calibrates with its logic, then amplifies a 13 GHz tone | at least 12 | dB | extracted | 16.62 | 16.64 | 14.78 | 18.17 |
+| function | Whole circuit calibrates with its logic, then amplifies a 13 GHz tone | at least 12 | dB | schematic | 17.95 | 18.48 | 16.79 | 18.63 |
+| model_agreement | Model S21 at 13 GHz minus the transistor S21 at the same corner | at least -0.5, at most 0.5 | dB | model | -0.0407 | -0.0128 | -0.0159 | -0.0634 |
+| model_gain | Model S21 at 13 GHz, held to the gain limit as every view of the amplifier is | at least 12 | dB | model | 16.63 | 16.68 | 14.82 | 18.15 |
+| logic_bench | Failed checks in the self-checking calibration-logic bench | at most 0 |  | RTL | 0 |  |  |  |
+| logic_checks | Checks made by the calibration-logic bench | at least 1 |  | RTL | 35040 |  |  |  |
+| logic_reset | Outputs unknown after reset, in Icarus | at most 0 |  | RTL | 0 |  |  |  |
+| flow_setup | Worst setup slack of the routed logic, slow and fast corners | at least 0 | ns | routed | 4.361 |  |  |  |
+| flow_hold | Worst hold slack of the routed logic, slow and fast corners | at least 0 | ns | routed | 0.106 |  |  |  |
+| flow_violations | Routing DRC and antenna violations of the routed logic | at most 0 |  | routed | 0 |  |  |  |
+| iip3 | IIP3 from a two-tone test at 13 GHz, on the model | at least -12 (stretch) | dBm | model | -6.65 | -7.624 | -6.388 | -7.04 |
+| pd_current | Current from both supplies in power-down, at 85 C | at most 1 (stretch) | uA | extracted | 0.3866 | 0.184 | 0.184 | 1.66 |
+| pd_current | Current from both supplies in power-down, at 85 C | at most 1 (stretch) | uA | schematic | 0.3437 | 0.1377 | 0.1377 | 1.609 |
 <!-- end of table -->
 
 The input network is tuned to the extracted core, whose base bus adds capacitance that the schematic lacks, so S11 on the schematic misses its limit at three corners while the extracted core meets it. The binding figures are the extracted ones. The project's own rows (the clocked search, wake-up with vcc moved, settling, and the largest collector-emitter voltage over a whole run) are in the README's results table.
 
 ## Curves
 
-The curves below come from `make curves` at @@CURVES_COMMIT@@ (`scripts/plot_curves.py`), with the core and the DAC extracted. The rf bench ran at the four corners with its noise analysis widened to 10 to 16 GHz, and the system bench at tt. The shaded band is 12 to 14 GHz and the dashed lines are the limits.
+The curves below come from `make curves` at 5dcebd9 (`scripts/plot_curves.py`), with the core and the DAC extracted. The rf bench ran at the four corners with its noise analysis widened to 10 to 16 GHz, and the system bench at tt. The shaded band is 12 to 14 GHz and the dashed lines are the limits.
 
 ![S21, S11 and noise figure](rf_curves.png)
 
@@ -102,7 +142,7 @@ The wake-up plot shows the pair current after en rises on the kept code at tt. T
 
 ## Layout
 
-The drawn core holds the ten pair units, the ten cascode units and the four replica units in one row with a dummy at each end, and the DAC is a 15 by 35 common-centroid array of unit sources in a ring of dummies. Both are clean in the kit's DRC and match their schematics in netgen LVS. Every other block is still a schematic.
+The drawn core holds the ten pair units, the ten cascode units and the four replica units in one row with a dummy at each end, and the DAC is a 15 by 35 common-centroid array of unit sources in a ring of dummies. Both pass the kit's DRC and netgen LVS in `signoff run` of the dac and lna_core configurations. Every other block is still a schematic. The plots are made by `scripts/plot_layout.py`.
 
 ![lna_core](lna_core_layout.png)
 
@@ -128,9 +168,9 @@ pre_osdi dewbeam_lna.osdi
 .endc
 ```
 
-The four cards in `model/params/` are written by the model bench (`make model-sweep` at @@MODEL_COMMIT@@). The bench runs the calibration search on the whole circuit, sets the RF path on the search's bias with the core extracted, and takes the parameters from its S-parameters, the core's admittance, a DC sweep of the pair and the passives' impedances at 13 GHz. The model's S21 at 13 GHz lies within @@MODEL_ERROR@@ dB of the transistors at every corner (model_agreement row above).
+The four cards in `model/params/` are written by the model bench (`make model-sweep` at d2d5236). The bench runs the calibration search on the whole circuit, sets the RF path on the search's bias with the core extracted, and takes the parameters from its S-parameters, the core's admittance, a DC sweep of the pair and the passives' impedances at 13 GHz. The model's S21 at 13 GHz lies within 0.064 dB of the transistors at every corner (model_agreement row above).
 
-Model sweeps, from `make model-sweep` at @@MODEL_COMMIT@@ (written by `model/model_sweep.py`):
+Model sweeps, from `make model-sweep` at d2d5236 (written by `model/model_sweep.py`):
 
 | Corner | S21 at 13 GHz (dB) | Least S21, 12 to 14 GHz (dB) | Model less transistors, band (dB) | Input P1dB (dBm) | Least gain, -40 to 6 dBm (dB) | IIP3 at -40 dBm tones (dBm) |
 |---|---|---|---|---|---|---|
@@ -152,11 +192,16 @@ The model's gain follows the transistors' within 0.08 dB up to -20 dBm of input 
 
 ## Limitations
 
-The items below are open and are listed in `signoff/pending` with their figures.
+The following items are open, and `signoff/pending` lists them with their figures and reasons:
 
 - The DAC's own current settles within 2 % in 36.6 ns at tt but takes up to 68.4 ns at the other corners and 71.0 ns at a crossing of fast transistors with slow passives, against an aim of 40 ns. The pair current still settles within 5 % by 60 ns at every corner (wake_settle).
-- With the bench clock left running in power-down the logic draws @@PD_RUNNING@@ at 85 C (see Power-down), so stop the clock.
-- The kept code is not corrected for temperature. How far the die temperature can move after a search before the current leaves 5 % has not been measured, so pulse cal after the temperature has moved.
+- The power-down current at 85 C is 1.66 uA at ff against the 1 uA stretch target, because of the logic's leakage, and up to 2.39 uA at ff with the bench clock left running (see Power-down).
 - The model's compression is too soft (see Verilog-A model).
+
+`signoff/pending` also lists a reading of the comparator's kickback bench and the rows of the lna_core and dac configurations, which signoff does not measure while undrawn blocks sit in their decks (the main configuration judges the same figures on the drawn blocks).
+
+Note also the following limits of the design and its views:
+
+- The kept code is not corrected for temperature. How far the die temperature can move after a search before the current leaves 5 % has not been measured, so pulse cal after the temperature has moved.
 - The noise figure comes from a .noise analysis on the calibrated operating point. ngspice has no periodic noise analysis, so the noise that the running clock and the comparator add is not included, and the figure is an estimate for the clocked circuit.
 - Only lna_core and the DAC are drawn. The coils are lumped models with a Q of 10 and stay outside the drawn core, and every other block is simulated as its schematic with estimated wire loads.
