@@ -293,7 +293,9 @@ exactly that.
        behavioural stand-in and stops a planted late read. Two later clean-clone runs:
        882ed7a in 11 min 18 s and 69.6 CPU-minutes, b22bdef
        (the last change to a deck) in 10 min 41 s and 65.4 CPU-minutes, both exit 0 with
-       the same figures.
+       the same figures. With the model bench, the OpenROAD flow, the synthesised logic in
+       the power-down bench and two more planted faults, the clean-clone run of 525a5ca
+       took 17 min 30 s and 108.2 CPU-minutes (6441 s user, 52 s system), exit 0.
    * - D6
      - Power-down is lost during a supply ramp at cold: with both supplies ramped over
        1 us and en low, level_up's latch settles the wrong way before its vddl-absent

@@ -26,7 +26,7 @@ Lb, Le and Lc are lumped coils with a Q of 10 at 13 GHz and stay outside the dra
 
 The datasheet (doc/datasheet.md) is the user guide: ports, registers, the calibration and power-down sequences, every row at each corner on the schematic and the extracted core, curves, the Verilog-A model and the open items.
 
-Every figure in the table below comes from the clean-clone CI run of 36ecebc (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The model rows are figures of the Verilog-A model, whose parameters the model bench takes from that circuit at each corner. The table is written by `make datasheet`, which writes the datasheet's table from the same values. The corners are those of the locked specification, and ic_accuracy gives the spread over 16 mismatch samples a corner.
+Every figure in the table below comes from the clean-clone CI run of 525a5ca (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC simulated as extracted from their layouts and every other block as its schematic. The model rows are figures of the Verilog-A model, whose parameters the model bench takes from that circuit at each corner. The table is written by `make datasheet`, which writes the datasheet's table from the same values. The corners are those of the locked specification, and ic_accuracy gives the spread over 16 mismatch samples a corner.
 
 <!-- table written by scripts/datasheet_table.py -->
 | Row | Figure | Limit | Unit | View | tt | ss_cold | ss_hot | ff_cold |
@@ -87,7 +87,7 @@ You need ngspice 45 with the XSPICE code models and Icarus's `ivlng` library, Ic
 | `make` | Builds the logic's simulation image, draws and extracts the layouts, and runs the rf, system and powerdown benches at tt, printing their figures (6 min 17 s and 9.8 CPU-minutes on 8 cores shared with another run, fresh clone of d2d5236 with an empty HOME) |
 | `make layout` | Draws lna_core and dac with Magic from `layout/*.tcl` into build/layout |
 | `make extract` | Extracts the DAC with Magic and merges its parallel units (`scripts/merge_units.py`) into the netlist that signoff simulates |
-| `make test` | Builds the logic image, draws and extracts the layouts, runs the Python tests and `signoff run` on every configuration in `signoff/` |
+| `make test` | Builds the logic image, draws and extracts the layouts, runs the Python tests and `signoff run` on every configuration in `signoff/` (`.ci/run` on a clean clone of 525a5ca with an empty HOME: 17 min 30 s and 108.2 CPU-minutes on 8 cores) |
 | `make blocks` | Runs every block bench and the bias bench at the four corners with `signoff sim` |
 | `make crossings` | Runs each block's shortest bench at four crossings of supply, temperature and passives against transistors, set in `benches/crossings.toml` (results in doc/crossings.md) |
 | `make supply-order` | Runs the whole circuit with each supply ramped 2 us after the other |

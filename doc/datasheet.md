@@ -70,14 +70,14 @@ The detector's threshold spreads down to about 1.81 V over mismatch, so a search
 
 ## Power-down
 
-With en low the core's supply header opens, both bases are pulled to ground and the logic's clock gate shuts once the logic is idle. The supply current of the whole circuit at 85 C with the clock held low is 0.39 uA at tt and 0.18 uA at the ss corners, but 1.66 uA at ff_cold's process and supplies, where the logic's 194 kit cells leak 1.45 uA (pd_current row below). This misses the specification's 1 uA stretch target at ff. You should also stop the clock at its source in power-down. While the bench clock runs, the clock gate's input still switches, and the logic alone draws 0.56 to 2.18 uA at 85 C over the corners, 0.84 uA at tt (powerdown bench, clean-clone CI run of 36ecebc).
+With en low the core's supply header opens, both bases are pulled to ground and the logic's clock gate shuts once the logic is idle. The supply current of the whole circuit at 85 C with the clock held low is 0.39 uA at tt and 0.18 uA at the ss corners, but 1.66 uA at ff_cold's process and supplies, where the logic's 194 kit cells leak 1.45 uA (pd_current row below). This misses the specification's 1 uA stretch target at ff. You should also stop the clock at its source in power-down. While the bench clock runs, the clock gate's input still switches, and the logic alone draws 0.56 to 2.18 uA at 85 C over the corners, 0.84 uA at tt (powerdown bench, clean-clone CI run of 525a5ca).
 
 ## Performance
 
 Every row of the specification is listed below with its figure at each corner, in two views:
 
-- extracted: the clean-clone CI run of 36ecebc (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC as extracted from their layouts and every other block as its schematic. The model rows (model_agreement, model_gain and iip3) are figures of the Verilog-A model with parameters taken from that circuit, and the logic and flow rows have no corner.
-- schematic: `make schematic` at 5dcebd9 (the circuit and benches are the same in 36ecebc), the rf, system and powerdown benches with every block as its schematic, the core and the DAC too. The other benches were not run on the schematic.
+- extracted: the clean-clone CI run of 525a5ca (`signoff run signoff/dewbeam.toml`), with lna_core and the DAC as extracted from their layouts and every other block as its schematic. The model rows (model_agreement, model_gain and iip3) are figures of the Verilog-A model with parameters taken from that circuit, and the logic and flow rows have no corner.
+- schematic: `make schematic` at 5dcebd9 (the circuit and benches are the same in 525a5ca), the rf, system and powerdown benches with every block as its schematic, the core and the DAC too. The other benches were not run on the schematic.
 
 The corners are tt (2.2 V, 27 C), ss_cold (2.1 V, -40 C), ss_hot (2.1 V, 85 C) and ff_cold (2.3 V, -40 C), with vddl at 1.2, 1.08, 1.08 and 1.32 V. pd_current is taken at 85 C at each corner's process and supply. ic_accuracy gives the spread over 16 mismatch samples a corner. Rows marked stretch gate nothing.
 
