@@ -2,7 +2,6 @@
 """Dewbeam compression bench"""
 
 import json
-import math
 import sys
 import time
 from pathlib import Path
@@ -30,7 +29,7 @@ SPAN = 10e-9
 
 def tone_ports(input_dbm):
     """A tone of the given available power into rfin through 50 ohm, and a 50 ohm load."""
-    amplitude = math.sqrt(8 * 50 * 10 ** (input_dbm / 10) * 1e-3)
+    amplitude = lna_fit.source_amplitude(input_dbm)
     return (f"vtone source 0 dc 0 sin(0 {amplitude:.6e} {FREQUENCY:.6e} 0 0 0)\n"
             f"rsource source rfin 50\nrload rfout 0 50")
 
@@ -39,7 +38,7 @@ def output_dbm(time_points, output):
     """Power into the 50 ohm load at the tone's frequency over the last span."""
     grid = SETTLE + np.arange(int(round(SPAN / STEP))) * STEP
     (amplitude,) = lna_fit.tone_amplitudes(grid, lna_fit.resample(time_points, output, grid), (FREQUENCY,))
-    return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
+    return lna_fit.amplitude_dbm(amplitude)
 
 
 def main():

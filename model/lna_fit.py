@@ -355,6 +355,16 @@ def tone_amplitudes(time, signal, frequencies):
     return amplitudes
 
 
+def amplitude_dbm(amplitude, z0=50.0):
+    """Power in dBm of a sine of the given peak amplitude across z0."""
+    return 10 * math.log10(amplitude * amplitude / (2 * z0) / 1e-3)
+
+
+def source_amplitude(available_dbm, z0=50.0):
+    """Peak amplitude of a source behind z0 that makes the given power available to a matched load."""
+    return math.sqrt(8 * z0 * 10 ** (available_dbm / 10) * 1e-3)
+
+
 def iip3_dbm(time, signal, low, high, input_dbm, z0=50.0):
     """Input IP3 in dBm from the output of a two-tone test, taken on the stronger product.
 
@@ -366,7 +376,7 @@ def iip3_dbm(time, signal, low, high, input_dbm, z0=50.0):
         time, signal, (low, high, lower_product, upper_product))
     if min(product_low, product_high) <= 0:
         raise FitError("a third-order product is exactly zero")
-    dbm = [10 * math.log10(a * a / (2 * z0) / 1e-3) for a in (tone_low, tone_high, product_low, product_high)]
+    dbm = [amplitude_dbm(a, z0) for a in (tone_low, tone_high, product_low, product_high)]
     fundamental = (dbm[0] + dbm[1]) / 2
     each = [input_dbm + (fundamental - product) / 2 for product in dbm[2:]]
     return worst_iip3(each), each, fundamental

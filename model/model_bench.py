@@ -387,7 +387,7 @@ def model_tones(folder, osdi, card, vdd, tones, tone_dbm, name, settle=TONE_SETT
     The run has a fixed largest step and a fixed length. Returns the output resampled on an even
     grid over the last span, and the CPU seconds.
     """
-    amplitude = math.sqrt(8 * 50 * 10 ** (tone_dbm / 10) * 1e-3)
+    amplitude = lna_fit.source_amplitude(tone_dbm)
     sources, node = [], "src"
     for k, frequency in enumerate(tones):
         below = "0" if k == len(tones) - 1 else f"tone{k}"

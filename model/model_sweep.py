@@ -88,7 +88,7 @@ def compression_sweep(work, osdi, card, vdd):
         grid, output, _ = model_bench.model_tones(work, osdi, card, vdd, (13e9,), power, f"tone_{power:+.0f}",
                                                   COMPRESSION_SETTLE, COMPRESSION_SPAN)
         (amplitude,) = lna_fit.tone_amplitudes(grid, output, (13e9,))
-        outputs.append(10 * np.log10(amplitude ** 2 / 100 / 1e-3))
+        outputs.append(lna_fit.amplitude_dbm(amplitude))
         rows.append(f"{power:.1f},{outputs[-1]:.4f},{outputs[-1] - power:.4f}")
     (work / "compression.csv").write_text("\n".join(rows) + "\n")
     outputs = np.array(outputs)
@@ -111,6 +111,11 @@ def iip3_sweep(work, osdi, card, vdd):
         results.append((power, *each))
     (work / "iip3.csv").write_text("\n".join(rows) + "\n")
     return results
+
+
+def p1db_text(compression):
+    """The model's input P1dB for a table."""
+    return "not reached" if compression["p1db_in_dbm"] is None else f"{compression['p1db_in_dbm']:.2f}"
 
 
 def main():
@@ -169,9 +174,8 @@ def main():
              "|---|---|---|---|---|---|---|"]
     for corner, (gain, compression, iip3) in summary.items():
         at_40 = [min(lower, upper) for power, lower, upper in iip3 if power == -40.0]
-        p1db = "not reached" if compression["p1db_in_dbm"] is None else f"{compression['p1db_in_dbm']:.2f}"
         lines.append(f"| {corner} | {gain['s21_13g_db']:.2f} | {gain['s21_band_min_db']:.2f} | "
-                     f"{gain['s21_band_error_db']:.3f} | {p1db} | {compression['gain_least_db']:.2f} | {at_40[0]:.2f} |")
+                     f"{gain['s21_band_error_db']:.3f} | {p1db_text(compression)} | {compression['gain_least_db']:.2f} | {at_40[0]:.2f} |")
     if args.transistors:
         levels = [level for level, _, _ in next(iter(summary.values()))[1]["transistors"]]
         lines += ["", "Gain at 13 GHz against the available input power, on transistors (the compression bench, "
@@ -180,9 +184,8 @@ def main():
                   + " | ".join(f"{level:g} dBm" for level in levels) + " |",
                   "|---|---|---|" + "---|" * len(levels)]
         for corner, (_, compression, _) in summary.items():
-            p1db = "not reached" if compression["p1db_in_dbm"] is None else f"{compression['p1db_in_dbm']:.2f}"
             cells = [f"{transistor:.2f} / {model:.2f}" for _, transistor, model in compression["transistors"]]
-            lines.append(f"| {corner} | {compression['transistor_p1db_in_dbm']:.2f} | {p1db} | " + " | ".join(cells) + " |")
+            lines.append(f"| {corner} | {compression['transistor_p1db_in_dbm']:.2f} | {p1db_text(compression)} | " + " | ".join(cells) + " |")
     (args.out / "model_sweep.md").write_text("\n".join(lines) + "\n")
     print(f"table in {args.out / 'model_sweep.md'}, curves in {sweep}/CORNER/*.csv; "
           f"{model_bench.child_seconds():.1f} CPU seconds in simulations, {time.process_time():.1f} in Python")

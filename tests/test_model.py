@@ -248,6 +248,14 @@ def test_iip3_tells_tones_from_products():
     assert wrong < -35
 
 
+def test_power_conversions_of_known_answers():
+    print("0.3162 V peak across 50 ohm is 0 dBm; -40 dBm available needs 6.325 mV of source amplitude")
+    assert lna_fit.amplitude_dbm(math.sqrt(0.1)) == pytest.approx(0.0, abs=1e-9)
+    assert lna_fit.amplitude_dbm(2 * math.sqrt(0.1)) == pytest.approx(6.0206, abs=1e-4)
+    assert lna_fit.source_amplitude(-40.0) == pytest.approx(6.3246e-3, rel=1e-4)
+    assert lna_fit.amplitude_dbm(lna_fit.source_amplitude(-12.0) / 2) == pytest.approx(-12.0, abs=1e-9)
+
+
 def test_resample_of_a_sine_on_uneven_steps():
     print("resampling a 13 GHz sine from steps of 0.3 to 1 ps")
     rng = np.random.default_rng(7)
